@@ -1,0 +1,58 @@
+fold_adc preamp input to comparator input bandwidth
+.include chain.inc
+
+* MID TRIM AND SOURCE IMPEDANCE
+vtrim_high trim_high 0 {vdd}
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 trim_high 1k
+rinp vinp_src vinp 50
+rinn vinn_src vinn 50
+
+* INPUT AT x = 32
+* Preamp 8 crosses here and F0 carries it to s0, whose comparator is the load.
+vcm cm 0 0.9
+vd d 0 dc 0 ac 1
+einp vinp_src cm d 0 0.5
+einn vinn_src cm d 0 -0.5
+
+* COMPARATORS AS LOADS
+* Held in reset, as they are while the chain settles in hold.
+vclock clkcmp 0 0
+xfine0 vdd 0 s0p s0n clkcmp fine0 fine0_n comparator
+xfine1 vdd 0 s1p s1n clkcmp fine1 fine1_n comparator
+xfine2 vdd 0 s2p s2n clkcmp fine2 fine2_n comparator
+xfine3 vdd 0 s3p s3n clkcmp fine3 fine3_n comparator
+xfine4 vdd 0 s4p s4n clkcmp fine4 fine4_n comparator
+xfine5 vdd 0 s5p s5n clkcmp fine5 fine5_n comparator
+xfine6 vdd 0 s6p s6n clkcmp fine6 fine6_n comparator
+xfine7 vdd 0 s7p s7n clkcmp fine7 fine7_n comparator
+xfine8 vdd 0 s8p s8n clkcmp fine8 fine8_n comparator
+xfine9 vdd 0 s9p s9n clkcmp fine9 fine9_n comparator
+xfine10 vdd 0 s10p s10n clkcmp fine10 fine10_n comparator
+xfine11 vdd 0 s11p s11n clkcmp fine11 fine11_n comparator
+xfine12 vdd 0 s12p s12n clkcmp fine12 fine12_n comparator
+xfine13 vdd 0 s13p s13n clkcmp fine13 fine13_n comparator
+xfine14 vdd 0 s14p s14n clkcmp fine14 fine14_n comparator
+xfine15 vdd 0 s15p s15n clkcmp fine15 fine15_n comparator
+xcoarse0 vdd 0 p0p p0n clkcmp coarse0 coarse0_n comparator
+xcoarse1 vdd 0 p2p p2n clkcmp coarse1 coarse1_n comparator
+xcoarse2 vdd 0 p6p p6n clkcmp coarse2 coarse2_n comparator
+xcoarse3 vdd 0 p10p p10n clkcmp coarse3 coarse3_n comparator
+xcoarse4 vdd 0 p14p p14n clkcmp coarse4 coarse4_n comparator
+xcoarse5 vdd 0 p16p p16n clkcmp coarse5 coarse5_n comparator
+
+.ac dec 40 1meg 10g
+.control
+run
+let gain = abs(v(s0p) - v(s0n))
+meas ac gain_low find gain at=1meg
+let corner = gain_low / sqrt(2)
+meas ac f3db when gain=corner fall=1
+let f3db_mhz = f3db / 1e6
+let gain_dc = gain_low
+print f3db_mhz gain_dc
+.endc
+.end

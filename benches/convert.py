@@ -1,0 +1,130 @@
+"""Whole-converter transients: ramp and sine through transistors and the back end in d_cosim."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import codes
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BACKEND = os.path.join(ROOT, "build", "rtl", "backend_cosim.vvp")
+
+# BENCHES
+# period, samples, and the input: a 64-step ramp at code centres, or a 4.81 MHz sine at -0.5 dBFS
+BENCHES = {
+    "ramp": {"period": 10e-9, "samples": 64, "input": "ramp"},
+    "ramp125": {"period": 8e-9, "samples": 64, "input": "ramp"},
+    "sine": {"period": 10e-9, "samples": 32, "input": "sine"},
+}
+SINE_HZ = 4.81e6
+SINE_PEAK = 0.5 * 10 ** (-0.5 / 20)       # V differential
+EDGE = 200e-12                            # input step edges
+SAVED = ["v(clk)", "v(vinp_src)", "v(vinn_src)"] + [f"v(code{bit})" for bit in range(6)]
+
+
+def ramp_source(period, samples):
+    """Staircase at code centres. Sample n is taken at rising edge n + 1, and its step
+    comes 1 ns after edge n, while the track-and-hold still holds the sample before."""
+    points = [(0.0, 0.5)]
+    for n in range(samples):
+        vd = (n + 0.5) * codes.LSB - 0.5
+        change = period / 2 + n * period + 1e-9
+        points += [(change, points[-1][1]), (change + EDGE, vd)]
+    points[0] = (0.0, points[2][1])
+    points = points[:1] + points[3:]
+    plus = " ".join(f"{t:.4e} {0.9 + vd / 2:.6f}" for t, vd in points)
+    minus = " ".join(f"{t:.4e} {0.9 - vd / 2:.6f}" for t, vd in points)
+    return f"vinp_src vinp_src 0 pwl({plus})\nvinn_src vinn_src 0 pwl({minus})\n"
+
+
+def sine_source():
+    amplitude = SINE_PEAK / 2
+    return (f"vinp_src vinp_src 0 sin(0.9 {amplitude:.6f} {SINE_HZ:.6g})\n"
+            f"vinn_src vinn_src 0 sin(0.9 {-amplitude:.6f} {SINE_HZ:.6g})\n")
+
+
+def deck(name, header, netlist):
+    bench = BENCHES[name]
+    period, samples = bench["period"], bench["samples"]
+    cycles = samples + 4                  # lead-in, reset, samples, two of latency
+    stop = cycles * period
+    source = ramp_source(period, samples) if bench["input"] == "ramp" else sine_source()
+    with open(os.path.join(ROOT, "benches", "converter.inc")) as handle:
+        harness = handle.read().replace("BACKEND_VVP", BACKEND)
+    return f"""fold_adc {name} conversion
+.include {header}
+.include {netlist}
+.include {os.path.join(ROOT, "spice", "fold_adc.spice")}
+.param period={period:.4g}
+{harness}
+{source}
+.options klu
+.tran 20p {stop:.4g} 0 200p
+.save {" ".join(SAVED)} i(vdd)
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata codes.txt {" ".join(SAVED)}
+meas tran supply_current avg i(vdd) from={1.5 * period:.4g} to={stop:.4g}
+print supply_current
+.endc
+.end
+"""
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: convert.py {'|'.join(BENCHES)}")
+    name = argv[0]
+    bench = BENCHES[name]
+    try:
+        header, netlist, folder = (os.environ[key] for key in
+                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        print(f"convert.py: {error.args[0]} is not set; run through signoff", file=sys.stderr)
+        return 2
+    if not os.path.exists(BACKEND):
+        print(f"convert.py: {BACKEND} is missing; run make first", file=sys.stderr)
+        return 2
+
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck(name, header, netlist))
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
+        print(f"convert.py: ngspice failed (exit {result.returncode}); see {folder}/run.log",
+              file=sys.stderr)
+        return 1
+
+    try:
+        pairs = codes.samples(codes.read_table(os.path.join(folder, "codes.txt")), 1.2 * bench["period"])
+        if bench["input"] == "ramp":
+            figures = codes.ramp_figures(pairs, bench["samples"])
+        else:
+            figures = codes.sine_figures(pairs, bench["samples"])
+            current = re.search(r"^supply_current\s*=\s*(\S+)", text, re.M)
+            if not current:
+                raise codes.MeasurementError("no supply current in run.log")
+            figures["power_mw"] = -float(current.group(1)) * vdd * 1e3
+    except codes.MeasurementError as error:
+        print(f"convert.py: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_seconds"] = round(cpu, 1)
+    codes.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,75 @@
+"""One ngspice process driven command by command through libngspice."""
+
+import ctypes
+import ctypes.util
+
+ERROR_WORDS = ("error", "fatal", "could not find", "unknown subckt", "singular matrix")
+
+
+class SpiceError(Exception):
+    pass
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),
+                ("length", ctypes.c_int)]
+
+
+PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                        ctypes.c_void_p)
+
+
+class Session:
+    def __init__(self, log_path):
+        name = ctypes.util.find_library("ngspice") or "libngspice.so"
+        try:
+            self.library = ctypes.CDLL(name)
+        except OSError as error:
+            raise SpiceError(f"cannot load libngspice: {error}") from error
+        self.log = open(log_path, "w")
+        self.errors = []
+        self.exited = False
+        # The callbacks are kept on the instance, so they live as long as the library uses them.
+        self._print = PRINT(self._on_print)
+        self._status = STATUS(lambda text, ident, user: 0)
+        self._exit = EXIT(self._on_exit)
+        self.library.ngSpice_Init.argtypes = [PRINT, STATUS, EXIT, ctypes.c_void_p, ctypes.c_void_p,
+                                              ctypes.c_void_p, ctypes.c_void_p]
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_Init(self._print, self._status, self._exit, None, None, None, None)
+
+    def _on_print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.log.write(line + "\n")
+        body = line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line
+        if line.startswith("stderr") and any(word in body.lower() for word in ERROR_WORDS):
+            if "warning" not in body.lower():
+                self.errors.append(body)
+        return 0
+
+    def _on_exit(self, status, unload, quit_, ident, user):
+        self.exited = True
+        self.errors.append(f"ngspice exited with status {status}")
+        return 0
+
+    def command(self, text):
+        self.log.write(f"> {text}\n")
+        self.errors.clear()
+        status = self.library.ngSpice_Command(text.encode())
+        self.log.flush()
+        if status != 0 or self.errors or self.exited:
+            raise SpiceError(f"'{text}' failed: {'; '.join(self.errors) or f'status {status}'}")
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length <= 0:
+            raise SpiceError(f"no vector {name}")
+        return [info.contents.real[index] for index in range(info.contents.length)]
+
+    def close(self):
+        self.log.close()

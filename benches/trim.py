@@ -1,0 +1,177 @@
+"""Full-scale trim by the datasheet procedure, then the full-scale error at the run's supply and temperature."""
+
+import os
+import resource
+import sys
+
+from spice_session import Session, SpiceError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LSB = 0.015625
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+CODES = 32
+READ_AT = 14e-9          # after the first evaluation at 10 ns
+RESOLUTION = 0.01        # LSB, transition search
+
+BODY = """
+* Reduced converter: the static chain, the track-and-hold with its clocks, and the
+* comparators on s1 and s15 (the first and last transitions) and the coarse ones.
+.include CHAIN
+
+* TRIM PINS AND CLOCK
+vtrim0 trim0_src 0 0
+vtrim1 trim1_src 0 0
+vtrim2 trim2_src 0 0
+vtrim3 trim3_src 0 0
+vtrim4 trim4_src 0 0
+rtrim0 trim0_src trim0 1k
+rtrim1 trim1_src trim1 1k
+rtrim2 trim2_src trim2 1k
+rtrim3 trim3_src trim3 1k
+rtrim4 trim4_src trim4 1k
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+rclk clk_src clk 50
+
+* FORCED INPUT
+* voffset stands for an input offset of the part, zero unless the bench asks for one.
+vforce_p vinp_force 0 0.9
+vforce_n vinn_src 0 0.9
+voffset vinp_src vinp_force 0
+rinp vinp_src hold_inp 50
+rinn vinn_src hold_inn 50
+
+* TRACK AND HOLD, CLOCKS, COMPARATORS
+xclock vdd 0 clk phi phib clkcmp clock_gen
+cw_clkcmp clkcmp 0 20f
+cw_phi phi 0 10f
+cw_phib phib 0 10f
+xhold vdd 0 hold_inp hold_inn phi phib vinp vinn track_hold
+xfine1 vdd 0 s1p s1n clkcmp fine1 fine1_n comparator
+xfine15 vdd 0 s15p s15n clkcmp fine15 fine15_n comparator
+xcoarse0 vdd 0 p0p p0n clkcmp coarse0 coarse0_n comparator
+xcoarse1 vdd 0 p2p p2n clkcmp coarse1 coarse1_n comparator
+xcoarse2 vdd 0 p6p p6n clkcmp coarse2 coarse2_n comparator
+xcoarse3 vdd 0 p10p p10n clkcmp coarse3 coarse3_n comparator
+xcoarse4 vdd 0 p14p p14n clkcmp coarse4 coarse4_n comparator
+xcoarse5 vdd 0 p16p p16n clkcmp coarse5 coarse5_n comparator
+.save v(fine1) v(fine15)
+.options klu
+"""
+
+
+class Trim:
+    def __init__(self, session, offset_lsb):
+        self.spice = session
+        self.offset = offset_lsb
+        self.vdd = TRIM_VDD
+
+    def conditions(self, vdd, temp):
+        self.vdd = vdd
+        self.spice.command(f"alterparam vdd={vdd}")
+        self.spice.command("reset")
+        self.spice.command(f"option temp={temp}")
+        # An offset of the part moves its transitions up, so the forced input is lowered.
+        self.spice.command(f"alter voffset dc={-self.offset * LSB:.6g}")
+
+    def set_code(self, code):
+        for bit in range(5):
+            self.spice.command(f"alter vtrim{bit} dc={self.vdd if code >> bit & 1 else 0}")
+
+    def latches(self, x):
+        """Fine bits t_1 and t_15 for a forced DC input at x."""
+        vd = x * LSB - 0.5
+        self.spice.command(f"alter vforce_p dc={0.9 + vd / 2:.7f}")
+        self.spice.command(f"alter vforce_n dc={0.9 - vd / 2:.7f}")
+        self.spice.command(f"tran 20p {READ_AT:.4g} 0 50p")
+        return (self.spice.vector("fine1")[-1] > self.vdd / 2,
+                self.spice.vector("fine15")[-1] > self.vdd / 2)
+
+    def first_code(self, flipped):
+        """Smallest trim code at which flipped(code) holds; the limit code if none does."""
+        if flipped(0):
+            return 0
+        if not flipped(CODES - 1):
+            return CODES - 1
+        low, high = 0, CODES - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if flipped(middle):
+                high = middle
+            else:
+                low = middle
+        return high
+
+    def search(self):
+        """Each end separately at the ideal first and last transitions, then the mean code."""
+        def low_end(code):
+            self.set_code(code)
+            return self.latches(1.0)[0]          # reads code 1: first transition below x = 1
+
+        def high_end(code):
+            self.set_code(code)
+            return self.latches(63.0)[1]         # reads code 62: last transition above x = 63
+
+        code_low = self.first_code(low_end)
+        code_high = self.first_code(high_end)
+        return code_low, code_high, (code_low + code_high + 1) // 2
+
+    def transition(self, bit, below, above, rising):
+        """Input x at which fine bit t_1 (bit 0) or t_15 (bit 1) flips, by bisection."""
+        if self.latches(below)[bit] == rising or self.latches(above)[bit] != rising:
+            raise SpiceError(f"no transition of t_{1 if bit == 0 else 15} between x = {below} and {above}")
+        while above - below > RESOLUTION:
+            middle = (below + above) / 2
+            if self.latches(middle)[bit] == rising:
+                above = middle
+            else:
+                below = middle
+        return (below + above) / 2
+
+
+def deck(header, netlist):
+    body = BODY.replace("CHAIN", os.path.join(ROOT, "benches", "chain.inc"))
+    return f"fold_adc full-scale trim\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+
+
+def main(argv):
+    offset = float(argv[0]) if argv else 0.0
+    try:
+        header, netlist, folder = (os.environ[key] for key in
+                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as error:
+        print(f"trim.py: {error.args[0]} is not set; run through signoff", file=sys.stderr)
+        return 2
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(header, netlist))
+
+    try:
+        session = Session(os.path.join(folder, "run.log"))
+        for setting in ("num_threads=1", "ngbehavior=hsa", "ng_nomodcheck"):
+            session.command(f"set {setting}")
+        session.command(f"source {path}")
+        trim = Trim(session, offset)
+        trim.conditions(TRIM_VDD, TRIM_TEMP)
+        code_low, code_high, code = trim.search()
+        trim.conditions(vdd, temp)
+        trim.set_code(code)
+        first = trim.transition(0, 0.0, 2.0, rising=True)
+        last = trim.transition(1, 62.0, 64.0, rising=False)
+    except SpiceError as error:
+        print(f"trim.py: {error}; see {folder}/run.log", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"trim_code = {code}")
+    print(f"code_low_end = {code_low}")
+    print(f"code_high_end = {code_high}")
+    print(f"first_transition_lsb = {first:.3f}")
+    print(f"last_transition_lsb = {last:.3f}")
+    print(f"full_scale_error_lsb = {last - first - 62:.3f}")
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

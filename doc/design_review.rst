@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was read before any circuit was drawn, by readers who had no part in it, each
+looking for one kind of failure: ordinary operation at tt, the limits, errors and mode
+changes, and the budgets. Each finding below came with a concrete failing case worked by
+hand. The plan was changed as shown, and no limit of the specification was eased.
+
+Severity: B blocks a binding row, M eats the margin of a row, m is minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 6 30 18
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R1
+     - With a fixed tail current and res_high_po loads the preamp gain follows gm/ID
+       (about 1/T) and the resistor corners (14 %, 514 ppm/K): 4.5 at tt becomes about
+       6 at ss_cold and 3.4 at ff_hot.
+     - B
+     - Preamp tails from an open-loop dVGS/R cell, so gm is about ln(K)/R and the gain
+       is a ratio of two res_high_po resistors. No loop, so no start-up.
+     - ``preamp`` bench, rows preamp_gain_min and preamp_gain_max at every corner
+   * - R2
+     - At ss, 1.71 V, -40 C with the input at the bottom of the range, the tail of an
+       end preamp has -40 to +50 mV of saturation margin.
+     - B/M
+     - lvt input pairs at an inversion coefficient of 0.3 or less, weak-inversion tails,
+       50 mV of margin; the input devices are checked at a common mode of 1.15 V too.
+     - ``preamp`` bench, row preamp_tail_margin at 1.71 V and -40 C; input_margin_mv
+   * - R3
+     - A 64-sample ramp in 64 cycles never outputs codes 62 and 63, because their codes
+       leave the back end after the run ends.
+     - B
+     - 68 cycles: lead-in, reset, 64 samples and two of latency.
+     - ``ramp`` prints samples_decoded; ``tests/test_codes.py`` fails on missing samples
+   * - R4
+     - Charge injection of a plain TG raises the hold gain by 0.6 % at tt and up to
+       2.5 % at ff_hot, which moves the end transitions by up to 0.8 LSB.
+     - B
+     - Half-size complementary dummies in antiphase, hold gain error within 0.3 %.
+     - ``track_hold`` bench at tt, ff_hot and ss_cold; ramp rows at every corner
+   * - R5
+     - The first offset budget left out the folder tails, folder loads and preamp loads,
+       and gave 0.27 to 0.33 LSB against the 0.3 LSB limit.
+     - M
+     - Minimum sizes for every matched device; 0.22 LSB on paper.
+     - ``offset`` bench, row offset_sigma over 20 fixed seeds
+   * - R6
+     - The SNDR sum was added wrong: 35.5 dB, not 36.5 dB.
+     - M
+     - Corrected table, 36.2 dB with 0.12 LSB of static crossing error.
+     - model_sndr rows; the model is not built yet and stands in signoff/pending
+   * - R7
+     - Whole-circuit runs of 15 minutes and a trim read through the serial scan put CI
+       past its time.
+     - m/B
+     - Whole-circuit runs of at most 10 minutes, a trim search in one ngspice process
+       that reads the latches directly, and the model run inside the ramp bench.
+     - ``cpu_seconds`` printed by ramp, sine and trim; CI wall time
+   * - R8
+     - At x = 0.2 the coarse comparator at 0 disagrees with t_0 about 16 % of the time
+       and raises UNDER for an input inside the range (OVER at 63.8 likewise).
+     - m
+     - UNDER only when 32c + f < 0 and t_0 = 0, OVER only when 32c + f > 63 and t_0 = 1.
+     - ``tests/rtl/backend_tb.sv``, both orders
+   * - R9
+     - No configuration of kind analog was planned for the drawn folder bank, so nothing
+       would run DRC or LVS on it.
+     - B
+     - signoff/folder_bank.toml of kind analog with one row on the folder bank alone,
+       locked when the drawing starts.
+     - not built yet; listed in signoff/pending

@@ -1,0 +1,97 @@
+// Back end of fold_adc: cyclic thermometer decode, coarse alignment, registers and scan.
+`timescale 1ns / 1ps
+
+module backend (
+    input  logic        clk,
+    input  logic        rst_n,        // synchronous, active low
+    input  logic [15:0] fine,         // t_i = s_i > 0
+    input  logic [5:0]  coarse,       // thresholds at x = 0, 8, 24, 40, 56, 64
+    input  logic        test_mode,
+    input  logic        strobe,
+    output logic [5:0]  code,
+    output logic        over,
+    output logic        under,
+    output logic        scan_out
+);
+
+  // COMPARATOR REGISTERS
+  logic [15:0] fine_q;
+  logic [5:0]  coarse_q;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      fine_q   <= '0;
+      coarse_q <= '0;
+    end else begin
+      fine_q   <= fine;
+      coarse_q <= coarse;
+    end
+  end
+
+  // BUBBLE CORRECTION
+  // Majority of three neighbours. The code is cyclic with inversion: the neighbour
+  // below t_0 is the inverted t_15, and the one above t_15 is the inverted t_0.
+  logic [17:0] ring;
+  logic [15:0] therm;
+
+  assign ring = {~fine_q[0], fine_q, ~fine_q[15]};
+
+  always_comb begin
+    for (int i = 0; i < 16; i++)
+      therm[i] = (ring[i] & ring[i+1]) | (ring[i+1] & ring[i+2]) | (ring[i] & ring[i+2]);
+  end
+
+  // FINE POSITION
+  logic [4:0] ones;
+  logic [4:0] fold;
+
+  always_comb begin
+    ones = '0;
+    for (int i = 0; i < 16; i++)
+      ones = ones + 5'(therm[i]);
+  end
+
+  assign fold = therm[0] ? ones - 5'd1 : 5'd31 - ones;
+
+  // COARSE ALIGNMENT
+  // The first half of a fold pair counts the thresholds at 0, 24 and 56, the second
+  // half those at 8, 40 and 64, so every threshold but the two end ones has 8 LSB of margin.
+  logic [1:0]        count;
+  logic signed [7:0] value;
+
+  assign count = fold[4] ? 2'(coarse_q[1]) + 2'(coarse_q[3]) + 2'(coarse_q[5])
+                         : 2'(coarse_q[0]) + 2'(coarse_q[2]) + 2'(coarse_q[4]);
+  assign value = 8'sd32 * ($signed({6'b0, count}) - 8'sd1) + $signed({3'b0, fold});
+
+  // OUTPUT REGISTERS
+  // A flag needs t_0 to agree with it, so a coarse comparator that is a fraction of an
+  // LSB off at either end of the range raises no flag.
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      code  <= '0;
+      over  <= 1'b0;
+      under <= 1'b0;
+    end else begin
+      code  <= value < 0 ? 6'd0 : value > 63 ? 6'd63 : value[5:0];
+      under <= value < 0 && !therm[0];
+      over  <= value > 63 && therm[0];
+    end
+  end
+
+  // SCAN
+  // In test mode a strobe captures the registered comparator states, coarse bits
+  // above fine bits, and each later clock shifts them out from bit 0.
+  logic [21:0] scan_q;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n)
+      scan_q <= '0;
+    else if (test_mode && strobe)
+      scan_q <= {coarse_q, fine_q};
+    else if (test_mode)
+      scan_q <= {1'b0, scan_q[21:1]};
+  end
+
+  assign scan_out = scan_q[0];
+
+endmodule

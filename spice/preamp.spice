@@ -1,0 +1,19 @@
+.subckt preamp VDD VSS INP INN REFP REFN NBIAS OUTP OUTN
+* PAIR A
+xinp OUTN INP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 ad=8.82 as=11.97 pd=64.68 ps=86.28   $ W/L 180 keeps IC near 0.25, six fingers keep the drains small
+xrefp OUTP REFP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 ad=8.82 as=11.97 pd=64.68 ps=86.28
+
+* PAIR B
+xinn OUTP INN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 ad=8.82 as=11.97 pd=64.68 ps=86.28
+xrefn OUTN REFN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 ad=8.82 as=11.97 pd=64.68 ps=86.28
+
+* TAILS
+xtail_a tail_a NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=20 ad=42 as=46.5 pd=305.6 ps=336.2   $ weak inversion, VDSAT near 60 mV at 0.65 V input
+xtail_b tail_b NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=20 ad=42 as=46.5 pd=305.6 ps=336.2
+
+* LOADS
+xload_p VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=30   $ same width as the bias cell resistor
+xload_n VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=30
+cw_outp OUTP VSS 15f   $ 150 um to the folder bank
+cw_outn OUTN VSS 15f
+.ends preamp

@@ -1,0 +1,67 @@
+# fold_adc
+
+fold_adc is a 6-bit, 100 MS/s folding and interpolating ADC, a hard IP for a SKY130
+microcontroller. It samples the inductor current of a digital power controller's
+peak-current loop. The input is 1.0 V peak-to-peak differential about a 0.9 V common
+mode (1 LSB is 15.625 mV), the supply is 1.71 to 1.89 V and the temperature -40 to 85 C.
+The clock, a 20 uA bias current and the two ladder voltages (0.65 and 1.15 V) come from
+outside. Production test trims the full scale on five pins and reads the raw comparator
+states through a scan mode.
+
+```
+ VINP/VINN -> track_hold -> 21 preamps (17 + 2 dummies at each end) -> folder_bank -> 16 fine comparators --+
+                                ^ taps        |                       (4 folders,                           +--> backend -> CODE[5:0]
+ VREFT/VREFB -> ladder + 5-bit trim DAC -------+                        ring by 4)                           |     OVER UNDER SCAN_OUT
+                                              preamps at x = 0, 8, 24, 40, 56, 64 -> 6 coarse comparators --+
+ CLK -> clock_gen -> T/H phases, comparator clock          IBIAS -> bias -> preamp tails (dVGS/R cell), folders, DAC
+```
+
+The track-and-hold holds while CLK is high. The comparators evaluate on the falling edge
+of CLK, and the switches close again about 0.8 ns later. The preamp tails come from an
+open-loop dVGS/R cell, so the preamp gain is a ratio of two res_high_po resistors and
+stays near 4.2 over process, supply and temperature. Four cross-coupled folders fold
+four times each, and a resistive ring interpolates by 4 between them, wrapping from F3
+to the inverted F0, to give 16 fine signals. The back end decodes the cyclic
+thermometer code with bubble correction and aligns it with the coarse comparators.
+
+## Results
+
+<!-- results begin: written by tools/results_table.py -->
+<!-- results end -->
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the back end for the simulator and runs the typical conversion (ramp and sine at tt), then prints its table. |
+| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. |
+| `make results` | Rewrites the table above from the last `signoff run`. |
+
+The sign-off command `signoff` is a tool this project needs. It is installed on the
+machine and is not part of this repository. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
+signoff/pending with its reason.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| VINP, VINN | analog in | 0.65 to 1.15 V each, 0.9 V common mode |
+| VREFT, VREFB | analog in | 1.15 V and 0.65 V ladder ends |
+| IBIAS | analog in | 20 uA sourced into the pin |
+| CLK | digital in | 100 MS/s, high holds |
+| TRIM0..TRIM4 | digital in | full-scale trim, code 16 nominal |
+| FINE0..FINE15, COARSE0..COARSE5 | digital out | comparator latches, read by the back end |
+| CODE[5:0], OVER, UNDER, SCAN_OUT | digital out | back end (rtl/backend.sv), two cycles after the sampling edge |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block, and the analog top fold_adc |
+| rtl/ | back end and its d_cosim wrapper |
+| benches/ | ngspice decks and the scripts that run and measure them |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | unit bench of the back end, tests of the measurement scripts, planted faults |
+| doc/ | datasheet, design review, design notes |
