@@ -4,15 +4,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/rtl/backend_cosim.vvp
 
-.PHONY: all typical test unit rtl-test py-test signoff-run results clean
+.PHONY: all typical test unit rtl-test py-test signoff-run results plots clean
 
 # TYPICAL CONVERSION
 all: typical
 
 typical: $(VVP)
-	$(SIGNOFF) sim signoff/fold_adc.toml ramp --corner tt
-	$(SIGNOFF) sim signoff/fold_adc.toml sine --corner tt
-	@cat build/signoff/fold_adc.sim.sine/spec/table.md
+	$(SIGNOFF) sim signoff/fold_adc.toml ramp sine --corner tt -j 2 --out build/signoff/typical
+	@cat build/signoff/typical/spec/table.md
 
 # BACK END
 $(VVP): rtl/backend.sv rtl/backend_cosim.sv
@@ -45,6 +44,11 @@ test: unit signoff-run
 
 results:
 	$(PYTHON) tools/results_table.py build/signoff/fold_adc/spec/values.csv README.md
+
+RUN := build/signoff/fold_adc/spec
+plots:
+	$(PYTHON) tools/plots.py $(RUN)/ramp/tt/codes.txt $(RUN)/sine/tt/codes.txt \
+	  $(RUN)/offset/tt_sample_1/crossings.txt doc/plots
 
 clean:
 	rm -rf build

@@ -75,3 +75,36 @@ Severity: B blocks a binding row, M eats the margin of a row, m is minor.
      - signoff/folder_bank.toml of kind analog with one row on the folder bank alone,
        locked when the drawing starts.
      - not built yet; listed in signoff/pending
+
+A second reading of the plan and the specification, again by hand, added two cases.
+Both held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 6 30 18
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - S1
+     - The plan named no trim search. A part whose end transitions sit at 1.3 and 63.3
+       has no full-scale error, but the trim moves the two ends in opposite
+       directions: a search on the last transition alone takes it to -0.6 LSB, and a
+       search that waits for both ends to flip finds no code. A bench without
+       mismatch has symmetric ends and cannot show this.
+     - B
+     - Each end is searched on its own (the smallest code at which x = 1 reads 1, and
+       the smallest at which x = 63 reads 62), the limit code stands where an end never
+       flips, and the trim is the mean of the two codes (benches/trim.py).
+     - ``trim_offset`` bench, 0.3 LSB at both ends, row trimmed_full_scale_offset
+   * - S2
+     - The SNDR row would run the model on the crossings of nominal devices. With the
+       plan's own 0.22 LSB of random crossing offset the error sum rises from 0.332 to
+       0.399 LSB rms and SNDR falls to 34.6 dB; at the 0.3 LSB that offset_sigma allows
+       it is 33.6 dB, below the 34 dB row, while both rows pass.
+     - M
+     - The gated model run takes the fixed-seed mismatch crossings of the offset bench
+       at the same corner; the nominal run is for information only.
+     - not built yet: the rule stands in the model's row in signoff/pending

@@ -29,7 +29,7 @@ def test_table_marks_met_missed_and_not_run():
                                "run")
     assert "| gain | 3.5 to 6 | 4.2 | tt | schematic | met |" in text
     assert "| power | at most 16 mW | 17 | tt | schematic | missed |" in text
-    assert "| sndr | at least 34 | | | | not run |" in text
+    assert "| sndr | at least 34 | | | | not run (signoff/pending) |" in text
 
 
 def test_missing_or_garbled_values_fail(tmp_path):

@@ -5,6 +5,7 @@ import sys
 import tomllib
 
 LIMITS = "signoff/fold_adc.limits.toml"
+CONFIG = "signoff/fold_adc.toml"              # rows of the project's own
 BEGIN = "<!-- results begin: written by tools/results_table.py -->"
 END = "<!-- results end -->"
 
@@ -57,7 +58,7 @@ def table(specs, values, run):
         kind = " (stretch)" if spec.get("stretch") else ""
         entries = values.get(spec["name"])
         if not entries:
-            lines.append(f"| {spec['name']}{kind} | {limit_text(spec)} | | | | not run |")
+            lines.append(f"| {spec['name']}{kind} | {limit_text(spec)} | | | | not run (signoff/pending) |")
             continue
         where, value, netlist = worst(spec, entries)
         status = "met" if margin(spec, value) >= 0 else "missed"
@@ -70,8 +71,10 @@ def main(argv):
         raise SystemExit("usage: results_table.py VALUES_CSV README")
     values_path, readme_path = argv
     try:
-        with open(LIMITS, "rb") as handle:
-            specs = tomllib.load(handle)["spec"]
+        specs = []
+        for path in (LIMITS, CONFIG):
+            with open(path, "rb") as handle:
+                specs += tomllib.load(handle).get("spec", [])
         text = table(specs, read_values(values_path), "signoff run signoff/fold_adc.toml")
         with open(readme_path) as handle:
             readme = handle.read()

@@ -1,0 +1,67 @@
+"""Datasheet plots from the waveform tables of a sign-off run."""
+
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import codes  # noqa: E402
+
+STYLE = {"figsize": (6, 3.4), "dpi": 90}
+
+
+def transfer(table_path, title, output):
+    pairs = codes.samples(codes.read_table(table_path), 12e-9)
+    plt.figure(**STYLE)
+    plt.step(range(len(pairs)), [ideal for ideal, _ in pairs], where="mid", label="ideal", lw=1)
+    plt.plot(range(len(pairs)), [code for _, code in pairs], "o", ms=2.5, label="transistors")
+    plt.xlabel("sample")
+    plt.ylabel("code")
+    plt.title(title, fontsize=9)
+    plt.legend(fontsize=8)
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(output)
+    plt.close()
+
+
+def fine_signals(table_path, output):
+    table = codes.read_table(table_path)
+    step = 8                              # every 8th point of the ramp keeps the file small
+    xs = [(vd - codes.FULL_SCALE_LOW) / codes.LSB for vd in codes.column(table, "v(d)")][::step]
+    plt.figure(**STYLE)
+    for signal in range(16):
+        values = codes.column(table, f"s{signal}")[::step]
+        plt.plot(xs, values, lw=0.8, color="C0" if signal % 4 == 0 else "C1")
+    plt.xlim(-2, 66)
+    plt.xlabel("input x (LSB)")
+    plt.ylabel("s_i (V differential)")
+    plt.title("Fine signals s0 to s15, tt, mismatch sample 1 (folders blue, ring taps orange)", fontsize=9)
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(output)
+    plt.close()
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise SystemExit("usage: plots.py RAMP_TABLE SINE_TABLE CROSSINGS_TABLE OUTPUT_FOLDER")
+    ramp, sine, crossings, folder = argv
+    os.makedirs(folder, exist_ok=True)
+    try:
+        transfer(ramp, "64-step ramp at code centres, 100 MS/s, tt (schematic)",
+                 os.path.join(folder, "ramp_tt.png"))
+        transfer(sine, "4.81 MHz sine at -0.5 dBFS, 100 MS/s, tt (schematic)",
+                 os.path.join(folder, "sine_tt.png"))
+        fine_signals(crossings, os.path.join(folder, "fine_signals_tt.png"))
+    except codes.MeasurementError as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -26,7 +26,45 @@ thermometer code with bubble correction and aligns it with the coarse comparator
 
 ## Results
 
+Every figure is from the schematic with estimated wire loads. The folder bank is not
+drawn yet, so the rows that ask for it extracted are met on the schematic only, and the
+model, scan, logic and flow rows are not built (signoff/pending lists them). The table is
+written by `make results` (tools/results_table.py) from the run's spec/values.csv. The
+datasheet (doc/datasheet.md) has the plots and the trim procedure, and doc/design_review.rst
+the review of the plan.
+
 <!-- results begin: written by tools/results_table.py -->
+Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
+
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| ramp_code_error | at most 1 LSB | 0 | tt | schematic | met |
+| ramp_missing_codes | at most 0 codes | 0 | tt | schematic | met |
+| ramp125_code_error (stretch) | at most 1 LSB | 0 | tt | schematic | met |
+| ramp125_missing_codes (stretch) | at most 0 codes | 0 | tt | schematic | met |
+| sine_code_error | at most 1 LSB | 1 | tt | schematic | met |
+| power | at most 16 mW | 9.024 | tt | schematic | met |
+| bandwidth | at least 100 MHz | 117.4 | ss_hot | schematic | met |
+| preamp_gain_min | at least 3.5 | 4.008 | ff_hot | schematic | met |
+| preamp_gain_max | at most 6 | 4.275 | ss_hot | schematic | met |
+| preamp_tail_margin | at least 0 mV | 51.81 | ss_hot temp=-40 vdd=1.71 | schematic | met |
+| offset_sigma | at most 0.3 LSB | 0.1116 | tt, mean of 20 samples | schematic | met |
+| trimmed_full_scale | -0.5 to 0.5 LSB | 0.211 | ff_hot temp=85 vdd=1.71 | schematic | met |
+| model_sndr | at least 34 dB | | | | not run (signoff/pending) |
+| model_sndr_stretch (stretch) | at least 36 dB | | | | not run (signoff/pending) |
+| model_agreement | at most 1 LSB | | | | not run (signoff/pending) |
+| scan_readout | at most 0 bits | | | | not run (signoff/pending) |
+| backend_bench | at most 0 tests | | | | not run (signoff/pending) |
+| backend_reset | at most 0 outputs | | | | not run (signoff/pending) |
+| flow_violations | at most 0 violations | | | | not run (signoff/pending) |
+| flow_slack_slow | at least 0 ns | | | | not run (signoff/pending) |
+| flow_slack_fast | at least 0 ns | | | | not run (signoff/pending) |
+| trimmed_full_scale_offset | -0.5 to 0.5 LSB | 0.031 | tt | schematic | met |
+| hold_gain_error | -0.3 to 0.3 % | | | | not run (signoff/pending) |
+| hold_time_constant | at most 900 ps | | | | not run (signoff/pending) |
+| comparator_metastable_fine | at least 1 | | | | not run (signoff/pending) |
+| comparator_metastable_coarse | at least 1 | | | | not run (signoff/pending) |
+| switch_close_margin | at least 500 ps | | | | not run (signoff/pending) |
 <!-- results end -->
 
 ## Commands
