@@ -1,5 +1,3 @@
-"""Output codes of a converter transient against the ideal code of each sampling edge."""
-
 import math
 import sys
 

@@ -1,5 +1,3 @@
-"""Whole-converter transients: ramp and sine through transistors and the back end in d_cosim."""
-
 import math
 import os
 import re

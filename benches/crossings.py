@@ -1,5 +1,3 @@
-"""Zero crossings of the 16 fine signals against their ideal positions x = i + 16m."""
-
 import math
 import os
 import sys

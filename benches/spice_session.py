@@ -1,5 +1,3 @@
-"""One ngspice process driven command by command through libngspice."""
-
 import ctypes
 import ctypes.util
 

@@ -1,5 +1,3 @@
-"""Full-scale trim by the datasheet procedure, then the full-scale error at the run's supply and temperature."""
-
 import os
 import resource
 import sys

@@ -1,5 +1,3 @@
-"""Datasheet plots from the waveform tables of a sign-off run."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Writes the README's table of results from signoff's spec/values.csv and the locked limits."""
-
 import csv
 import sys
 import tomllib
