@@ -1,4 +1,5 @@
 folder_bank bench: zero crossings of the 16 fine outputs, output common mode, bandwidth and fold settling
+* Written by tools/folder_bank_bench.py (python3 tools/folder_bank_bench.py > benches/folder_bank.sp).
 .include ../spice/folder_bank.spice
 
 vdd vdd 0 {vdd}

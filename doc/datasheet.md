@@ -18,15 +18,15 @@ falling edge of CLK the 16 fine and 6 coarse comparators decide, and the switche
 again about 0.8 ns later. The back end registers the comparator states on the next
 rising edge and presents the code two cycles after the sampling edge.
 
-| Block | Design | Current at tt |
-|---|---|---|
-| track_hold | lvt NMOS and PMOS transmission gates with 0.55-size dummies in antiphase, 1 pF MIM hold capacitors | switching only |
-| ladder | 16 res_high_po segments of 625 Ohm, 78 Ohm end resistors, 5-bit current DAC of 3.125 uA units at both ends | 50 uA from VDD through the DAC at code 16 |
-| bias | mirrors of IBIAS, and a dVGS/R cell (K = 16, res_high_po source resistor of the preamp load's width) for the preamp tails | about 95 uA |
-| preamp (21) | two lvt pairs W=63 L=0.5 on 7.2 kOhm res_high_po loads, tails about 59 uA each | 2.5 mA |
-| folder_bank | four folders of five pairs (W=12 L=1) at 100 uA, 2.8 kOhm loads, graded ring of 1.06 and 0.88 kOhm | 2.0 mA |
-| comparator (22) | strong-arm latch, inverters, NAND SR latch | dynamic |
-| clock_gen | comparator clock, RC delay for the switch closing, matched PHI and PHIB drivers | dynamic |
+| Block | Design |
+|---|---|
+| track_hold | lvt NMOS and PMOS transmission gates with 0.55-size dummies in antiphase, 1 pF MIM hold capacitors |
+| ladder | 16 res_high_po segments of 625 Ohm, 78 Ohm end resistors, 5-bit current DAC of 3.125 uA units at both ends, which carries the 50 uA ladder current from VDD at code 16 |
+| bias | mirrors of IBIAS, and a dVGS/R cell (K = 16, res_high_po source resistor of the preamp load's width) for the preamp tails |
+| preamp (21) | two lvt pairs W=63 L=0.5 on 7.2 kOhm res_high_po loads, a tail of about 59 uA for each pair |
+| folder_bank | four folders of five pairs (W=12 L=1) at 100 uA, 2.8 kOhm loads, graded ring of 1.06 and 0.88 kOhm |
+| comparator (22) | strong-arm latch, inverters, NAND SR latch |
+| clock_gen | comparator clock, RC delay for the switch closing, matched PHI and PHIB drivers |
 
 ## Timing
 
@@ -67,7 +67,9 @@ run above: the ramp and sine at tt, and sample 1 of the offset bench's mismatch 
 ## Trim procedure
 
 The full scale is trimmed once, at 27 C and 1.8 V, on the five TRIM pins. Code 16 is
-nominal, and each step moves the full scale by about 0.069 LSB (ladder bench, tt). The
+nominal, and each step moves the full scale by about 0.069 LSB (ladder bench,
+`signoff sim signoff/fold_adc.toml ladder --corner tt`, schematic: -1.11 LSB at code 0
+and +1.04 LSB at code 31). The
 two ends of the range move in opposite directions, so each end is searched on its own:
 
 1. Force the ideal first transition, x = 1. Find the smallest trim code at which the
