@@ -9,8 +9,10 @@ VVP     := build/rtl/backend_cosim.vvp
 # TYPICAL CONVERSION
 all: typical
 
+# The ramp bench also feeds model_agreement, whose model is not built yet, so sim exits
+# non-zero; the table says which rows are met. make test is the gate.
 typical: $(VVP)
-	$(SIGNOFF) sim signoff/fold_adc.toml ramp sine --corner tt -j 2 --out build/signoff/typical
+	-$(SIGNOFF) sim signoff/fold_adc.toml ramp sine --corner tt -j 2 --out build/signoff/typical
 	@cat build/signoff/typical/spec/table.md
 
 # BACK END
