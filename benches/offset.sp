@@ -1,15 +1,6 @@
 fold_adc static chain zero crossings
 .include chain.inc
-
-* MID TRIM AND SOURCE IMPEDANCE
-vtrim_high trim_high 0 {vdd}
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 0 1k
-rtrim3 trim3 0 1k
-rtrim4 trim4 trim_high 1k
-rinp vinp_src vinp 50
-rinn vinn_src vinn 50
+.include direct_input.inc
 
 * The comparators draw no DC current, so they are left out. Held in reset their tail
 * nodes float, which costs gmin stepping at every point of the sweep.

@@ -1,15 +1,6 @@
 fold_adc preamp gain at the 17 crossings and headroom at both ends of the range
 .include chain.inc
-
-* MID TRIM AND SOURCE IMPEDANCE
-vtrim_high trim_high 0 {vdd}
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 0 1k
-rtrim3 trim3 0 1k
-rtrim4 trim4 trim_high 1k
-rinp vinp_src vinp 50
-rinn vinn_src vinn 50
+.include direct_input.inc
 
 * INPUT
 * The folder bank is the load of every preamp. The coarse comparators add a few fF of

@@ -1,6 +1,6 @@
 .subckt preamp VDD VSS INP INN REFP REFN NBIAS OUTP OUTN
 * PAIR A
-xinp OUTN INP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 ad=8.82 as=11.97 pd=64.68 ps=86.28   $ W/L 180 keeps IC near 0.25, six fingers keep the drains small
+xinp OUTN INP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 ad=8.82 as=11.97 pd=64.68 ps=86.28   $ W/L 126 at L=0.5, in moderate inversion; six fingers keep the drains small
 xrefp OUTP REFP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 ad=8.82 as=11.97 pd=64.68 ps=86.28
 
 * PAIR B

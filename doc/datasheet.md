@@ -20,7 +20,7 @@ rising edge and presents the code two cycles after the sampling edge.
 
 | Block | Design |
 |---|---|
-| track_hold | lvt NMOS and PMOS transmission gates with 0.55-size dummies in antiphase, 1 pF MIM hold capacitors |
+| track_hold | lvt NMOS and PMOS transmission gates with 0.55-size dummies in antiphase, 0.75 pF MIM hold capacitors |
 | ladder | 16 res_high_po segments of 625 Ohm, 78 Ohm end resistors, 5-bit current DAC of 3.125 uA units at both ends, which carries the 50 uA ladder current from VDD at code 16 |
 | bias | mirrors of IBIAS, and a dVGS/R cell (K = 16, res_high_po source resistor of the preamp load's width) for the preamp tails |
 | preamp (21) | two lvt pairs W=63 L=0.5 on 7.2 kOhm res_high_po loads, a tail of about 59 uA for each pair |
@@ -36,7 +36,7 @@ rising edge and presents the code two cycles after the sampling edge.
 | comparator clock to switches closing (close_margin_ps) | 794 ps | 614 ps at ff_hot | clock_gen bench, row switch_close_margin |
 | comparator decision, 1 mV | 328 ps | 564 ps at ss_cold | comparator bench |
 | track time at 100 MS/s | 4.26 ns | 3.97 ns at ss_cold | clock_gen bench |
-| track time constant | 517 ps | 613 ps at ss_cold | track_hold bench, row hold_time_constant |
+| track time constant | 661 ps | 851 ps at ss_hot | track_hold bench, row hold_time_constant |
 | latency | 2 cycles | | rtl/backend.sv |
 
 ## Performance
@@ -53,7 +53,7 @@ rising edge and presents the code two cycles after the sampling edge.
 | zero-crossing offset, rms over 63 crossings, mean of 20 seeds | 0.112 LSB | tt | offset_sigma |
 | trimmed full-scale error | -0.07 to +0.21 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
 | trimmed full-scale error, 0.3 LSB offset at both ends | 0.03 LSB | tt | trimmed_full_scale_offset |
-| hold gain error | +0.07 to +0.14 % | tt, ff_hot, ss_cold | hold_gain_error |
+| hold gain error | -0.04 to +0.12 % | every corner | hold_gain_error |
 
 ![Ramp at tt](plots/ramp_tt.png)
 
