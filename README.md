@@ -60,8 +60,8 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | flow_slack_slow | at least 0 ns | | | | not run (signoff/pending) |
 | flow_slack_fast | at least 0 ns | | | | not run (signoff/pending) |
 | trimmed_full_scale_offset | -0.5 to 0.5 LSB | 0.031 | tt | schematic | met |
-| hold_gain_error | -0.3 to 0.3 % | 0.1439 | tt | schematic | met |
-| hold_time_constant | at most 900 ps | 612.8 | ss_cold | schematic | met |
+| hold_gain_error | -0.3 to 0.3 % | 0.1203 | tt | schematic | met |
+| hold_time_constant | at most 900 ps | 851.3 | ss_hot | schematic | met |
 | comparator_metastable_fine | at least 1 | 1 | tt | schematic | met |
 | comparator_metastable_coarse | at least 1 | 1 | tt | schematic | met |
 | switch_close_margin | at least 500 ps | 614.2 | ff_hot | schematic | met |

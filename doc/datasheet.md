@@ -51,7 +51,7 @@ rising edge and presents the code two cycles after the sampling edge.
 | preamp gain | 4.01 to 4.28 | every corner | preamp_gain_min, preamp_gain_max |
 | preamp tail margin at 1.71 V, -40 C | 51.8 mV at ss | every process | preamp_tail_margin |
 | zero-crossing offset, rms over 63 crossings, mean of 20 seeds | 0.112 LSB | tt | offset_sigma |
-| trimmed full-scale error | -0.07 to +0.21 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
+| trimmed full-scale error | -0.09 to +0.21 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
 | trimmed full-scale error, 0.3 LSB offset at both ends | 0.03 LSB | tt | trimmed_full_scale_offset |
 | hold gain error | -0.04 to +0.12 % | every corner | hold_gain_error |
 
