@@ -1,18 +1,21 @@
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
+SIGNOFF    ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/rtl/backend_cosim.vvp
 
-.PHONY: all typical test unit rtl-test py-test signoff-run results plots clean
+GDS     := build/layout/folder_bank.gds
+
+.PHONY: all typical layout test unit rtl-test py-test signoff-run results plots crossed clean
 
 # TYPICAL CONVERSION
 all: typical
 
 # The ramp bench also feeds model_agreement, whose model is not built yet, so sim exits
 # non-zero; the table says which rows are met. make test is the gate.
-typical: $(VVP)
-	-$(SIGNOFF) sim signoff/fold_adc.toml ramp sine --corner tt -j 2 --out build/signoff/typical
+typical: $(VVP) $(GDS)
+	-$(SIGNOFF) sim signoff/fold_adc.toml ramp sine --corner tt --samples 0 -j 2 --out build/signoff/typical
 	@cat build/signoff/typical/spec/table.md
 
 # BACK END
@@ -28,6 +31,13 @@ rtl-test: build/rtl/backend_tb.vvp
 	vvp -n $< | tee build/rtl/backend_tb.log
 	@grep -Eq '^backend: [0-9]+ passed, 0 failed$$' build/rtl/backend_tb.log
 
+# FOLDER BANK LAYOUT
+layout: $(GDS)
+
+$(GDS): layout/folder_bank.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/folder_bank.py $@
+
 # MEASUREMENT SCRIPTS
 py-test:
 	$(PYTHON) -m pytest -q tests
@@ -36,7 +46,7 @@ unit: rtl-test py-test
 
 # SIGN-OFF
 # Every configuration is run whole, and the first failure is kept for the exit code.
-signoff-run: $(VVP)
+signoff-run: $(VVP) $(GDS)
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -50,7 +60,18 @@ results:
 RUN := build/signoff/fold_adc/spec
 plots:
 	$(PYTHON) tools/plots.py $(RUN)/ramp/tt/codes.txt $(RUN)/sine/tt/codes.txt \
-	  $(RUN)/offset/tt_sample_1/crossings.txt doc/plots
+	  $(RUN)/offset/tt_sample_1/fine_signals.txt doc/plots
+
+# CROSSED CORNERS
+# Each block's shortest bench once at the corners of benches/crossed/corners.toml, outside CI.
+CROSSED := ss_cold_fast_supply,ff_hot_slow_supply,ff_cold,ss_rc_low,ff_rc_high
+crossed: $(VVP) $(GDS)
+	@mkdir -p build/crossed
+	-$(SIGNOFF) sim benches/crossed/fold_adc.toml track_hold clock_gen comparator ladder preamp \
+	  bandwidth step --corner $(CROSSED) --samples 0 -j 8 --out build/crossed/fold_adc \
+	  | tee build/crossed/fold_adc.log
+	-$(SIGNOFF) sim benches/crossed/folder_bank.toml folder_bank --corner $(CROSSED) -j 5 \
+	  --out build/crossed/folder_bank | tee build/crossed/folder_bank.log
 
 clean:
 	rm -rf build

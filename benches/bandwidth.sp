@@ -28,12 +28,12 @@ xfine12 vdd 0 s12p s12n clkcmp fine12 fine12_n comparator
 xfine13 vdd 0 s13p s13n clkcmp fine13 fine13_n comparator
 xfine14 vdd 0 s14p s14n clkcmp fine14 fine14_n comparator
 xfine15 vdd 0 s15p s15n clkcmp fine15 fine15_n comparator
-xcoarse0 vdd 0 p0p p0n clkcmp coarse0 coarse0_n comparator
-xcoarse1 vdd 0 p2p p2n clkcmp coarse1 coarse1_n comparator
-xcoarse2 vdd 0 p6p p6n clkcmp coarse2 coarse2_n comparator
-xcoarse3 vdd 0 p10p p10n clkcmp coarse3 coarse3_n comparator
-xcoarse4 vdd 0 p14p p14n clkcmp coarse4 coarse4_n comparator
-xcoarse5 vdd 0 p16p p16n clkcmp coarse5 coarse5_n comparator
+xcoarse0 vdd 0 p0p p0n clkcmp coarse0 coarse0_n coarse_comparator
+xcoarse1 vdd 0 p2p p2n clkcmp coarse1 coarse1_n coarse_comparator
+xcoarse2 vdd 0 p6p p6n clkcmp coarse2 coarse2_n coarse_comparator
+xcoarse3 vdd 0 p10p p10n clkcmp coarse3 coarse3_n coarse_comparator
+xcoarse4 vdd 0 p14p p14n clkcmp coarse4 coarse4_n coarse_comparator
+xcoarse5 vdd 0 p16p p16n clkcmp coarse5 coarse5_n coarse_comparator
 
 .ac dec 40 1meg 10g
 .control
@@ -44,6 +44,14 @@ let corner = gain_low / sqrt(2)
 meas ac f3db when gain=corner fall=1
 let f3db_mhz = f3db / 1e6
 let gain_dc = gain_low
-print f3db_mhz gain_dc
+
+* AT THE LATCH
+* The comparator's own gain stage adds a pole before the strong-arm decides.
+let latch = abs(v(xfine0.amp_p) - v(xfine0.amp_n))
+meas ac latch_low find latch at=1meg
+let latch_corner = latch_low / sqrt(2)
+meas ac latch_f3db when latch=latch_corner fall=1
+let latch_f3db_mhz = latch_f3db / 1e6
+print f3db_mhz gain_dc latch_f3db_mhz
 .endc
 .end

@@ -18,10 +18,12 @@ vinn inn_src 0 0.9
 rinp inp_src inp 50
 rinn inn_src inn 50
 xth vdd vss inp inn phi phib outp outn track_hold
-vdrain pre_drain 0 {vdd - 0.36}
+vdrain pre_drain 0 {vdd - 0.41}
 vtail pre_tail 0 0.3
-xprep pre_drain outp pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.3 nf=6 m=21 ad=7.56 as=10.26 pd=1.68 ps=38.28
-xpren pre_drain outn pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.3 nf=6 m=21 ad=7.56 as=10.26 pd=1.68 ps=38.28
+xprep pre_drain outp pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=63 l=0.35 nf=6 m=21 ad=8.82 as=11.97 pd=64.68 ps=86.28   $ the preamp input device
+xpren pre_drain outn pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=63 l=0.35 nf=6 m=21 ad=8.82 as=11.97 pd=64.68 ps=86.28
+cw_outp outp vss 50f   $ 500 um along the preamp row
+cw_outn outn vss 50f
 cw_phi phi vss 30f    $ 300 um to the switches
 cw_phib phib vss 30f  $ 300 um to the switches
 

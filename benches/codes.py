@@ -107,6 +107,15 @@ def ramp_figures(pairs, expected):
     return {"code_error_lsb": error, "missing_codes": missing, "samples_decoded": len(pairs)}
 
 
+def step_figures(pairs, expected):
+    if len(pairs) != expected:
+        raise MeasurementError(f"{len(pairs)} samples decoded, expected {expected}")
+    if {ideal for ideal, _ in pairs} != {0, 2**CODE_BITS - 1}:
+        raise MeasurementError("the input does not step between the first and last codes")
+    error = max(abs(code - ideal) for ideal, code in pairs)
+    return {"code_error_lsb": error, "samples_decoded": len(pairs)}
+
+
 def sine_figures(pairs, least):
     if len(pairs) < least:
         raise MeasurementError(f"{len(pairs)} samples decoded, expected at least {least}")

@@ -6,16 +6,19 @@ import subprocess
 import sys
 
 import codes
+from spice_session import SpiceError, signoff_environment
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BACKEND = os.path.join(ROOT, "build", "rtl", "backend_cosim.vvp")
 
 # BENCHES
-# period, samples, and the input: a 64-step ramp at code centres, or a 4.81 MHz sine at -0.5 dBFS
+# period, samples, and the input: a 64-step ramp at code centres, a 4.81 MHz sine at
+# -0.5 dBFS, or full-scale steps between the first and last code centres
 BENCHES = {
     "ramp": {"period": 10e-9, "samples": 64, "input": "ramp"},
     "ramp125": {"period": 8e-9, "samples": 64, "input": "ramp"},
     "sine": {"period": 10e-9, "samples": 32, "input": "sine"},
+    "step": {"period": 10e-9, "samples": 16, "input": "step"},
 }
 SINE_HZ = 4.81e6
 SINE_PEAK = 0.5 * 10 ** (-0.5 / 20)       # V differential
@@ -23,12 +26,11 @@ EDGE = 200e-12                            # input step edges
 SAVED = ["v(clk)", "v(vinp_src)", "v(vinn_src)"] + [f"v(code{bit})" for bit in range(6)]
 
 
-def ramp_source(period, samples):
-    """Staircase at code centres. Sample n is taken at rising edge n + 1, and its step
-    comes 1 ns after edge n, while the track-and-hold still holds the sample before."""
+def staircase_source(period, levels):
+    """One differential level a sample. Sample n is taken at rising edge n + 1, and its
+    step comes 1 ns after edge n, while the track-and-hold still holds the sample before."""
     points = [(0.0, 0.5)]
-    for n in range(samples):
-        vd = (n + 0.5) * codes.LSB - 0.5
+    for n, vd in enumerate(levels):
         change = period / 2 + n * period + 1e-9
         points += [(change, points[-1][1]), (change + EDGE, vd)]
     points[0] = (0.0, points[2][1])
@@ -36,6 +38,16 @@ def ramp_source(period, samples):
     plus = " ".join(f"{t:.4e} {0.9 + vd / 2:.6f}" for t, vd in points)
     minus = " ".join(f"{t:.4e} {0.9 - vd / 2:.6f}" for t, vd in points)
     return f"vinp_src vinp_src 0 pwl({plus})\nvinn_src vinn_src 0 pwl({minus})\n"
+
+
+def ramp_levels(samples):
+    """Code centres 0.5 to 63.5."""
+    return [(n + 0.5) * codes.LSB - 0.5 for n in range(samples)]
+
+
+def step_levels(samples):
+    """Code centres 0.5 and 63.5 in turn, a full-scale step every sample."""
+    return [(0.5 if n % 2 == 0 else 63.5) * codes.LSB - 0.5 for n in range(samples)]
 
 
 def sine_source():
@@ -49,12 +61,17 @@ def deck(name, header, netlist):
     period, samples = bench["period"], bench["samples"]
     cycles = samples + 4                  # lead-in, reset, samples, two of latency
     stop = cycles * period
-    source = ramp_source(period, samples) if bench["input"] == "ramp" else sine_source()
+    if bench["input"] == "sine":
+        source = sine_source()
+    else:
+        levels = ramp_levels(samples) if bench["input"] == "ramp" else step_levels(samples)
+        source = staircase_source(period, levels)
     with open(os.path.join(ROOT, "benches", "converter.inc")) as handle:
         harness = handle.read().replace("BACKEND_VVP", BACKEND)
     return f"""fold_adc {name} conversion
 .include {header}
 .include {netlist}
+.include {os.path.join(ROOT, "spice", "static_chain.spice")}
 .include {os.path.join(ROOT, "spice", "fold_adc.spice")}
 .param period={period:.4g}
 {harness}
@@ -80,11 +97,9 @@ def main(argv):
     name = argv[0]
     bench = BENCHES[name]
     try:
-        header, netlist, folder = (os.environ[key] for key in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"convert.py: {error.args[0]} is not set; run through signoff", file=sys.stderr)
+        header, netlist, folder, vdd, _ = signoff_environment()
+    except SpiceError as error:
+        print(f"convert.py: {error}", file=sys.stderr)
         return 2
     if not os.path.exists(BACKEND):
         print(f"convert.py: {BACKEND} is missing; run make first", file=sys.stderr)
@@ -110,6 +125,8 @@ def main(argv):
         pairs = codes.samples(codes.read_table(os.path.join(folder, "codes.txt")), 1.2 * bench["period"])
         if bench["input"] == "ramp":
             figures = codes.ramp_figures(pairs, bench["samples"])
+        elif bench["input"] == "step":
+            figures = codes.step_figures(pairs, bench["samples"])
         else:
             figures = codes.sine_figures(pairs, bench["samples"])
             current = re.search(r"^supply_current\s*=\s*(\S+)", text, re.M)

@@ -6,6 +6,7 @@ from codes import LSB, FULL_SCALE_LOW, MeasurementError, column, read_table, pri
 
 SIGNALS = 16
 WINDOW = 2.0          # LSB around an ideal crossing in which the real one must lie
+FIT = 0.5             # LSB each side of a crossing for its slope
 
 
 def ideal_crossings():
@@ -30,12 +31,24 @@ def zero_crossings(xs, values):
     return found
 
 
-def crossing_errors(table):
+def local_slope(xs, values, at):
+    """Least-squares slope of values against x within FIT of at, in V/LSB."""
+    points = [(x, v) for x, v in zip(xs, values) if abs(x - at) <= FIT]
+    if len(points) < 3:
+        raise MeasurementError(f"only {len(points)} points within {FIT} LSB of x = {at:.3f}")
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_v = sum(v for _, v in points) / len(points)
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    return sum((x - mean_x) * (v - mean_v) for x, v in points) / spread
+
+
+def crossing_list(table):
+    """(signal, ideal x, error in LSB, slope in V/LSB) of each of the 63 crossings."""
     xs = [(vd - FULL_SCALE_LOW) / LSB for vd in column(table, "v(d)")]
     if xs != sorted(xs):
         raise MeasurementError("the sweep is not monotonic")
     signals = [column(table, f"s{signal}") for signal in range(SIGNALS)]
-    errors = []
+    found = []
     for signal, ideal, rising in ideal_crossings():
         near = [(x, up) for x, up in zero_crossings(xs, signals[signal])
                 if abs(x - ideal) <= WINDOW]
@@ -44,14 +57,41 @@ def crossing_errors(table):
         x, up = near[0]
         if up != rising:
             raise MeasurementError(f"s{signal} crosses x = {ideal} the wrong way")
-        errors.append(x - ideal)
-    return errors
+        found.append((signal, ideal, x - ideal, local_slope(xs, signals[signal], x)))
+    return found
+
+
+def crossing_errors(table):
+    return [error for _, _, error, _ in crossing_list(table)]
+
+
+def rms(values):
+    return math.sqrt(sum(value * value for value in values) / len(values))
 
 
 def figures(errors):
     return {
-        "crossing_rms_lsb": math.sqrt(sum(error * error for error in errors) / len(errors)),
+        "crossing_rms_lsb": rms(errors),
         "crossing_max_lsb": max(abs(error) for error in errors),
+    }
+
+
+def transition_figures(crossings, thresholds):
+    """Transitions of the converter: each crossing moved by the offset of the comparator
+    on its fine signal (thresholds[signal] in V, positive when the comparator needs
+    INP above INN to flip), referred to the input through the crossing's slope."""
+    if len(thresholds) != SIGNALS:
+        raise MeasurementError(f"{len(thresholds)} comparator thresholds, expected {SIGNALS}")
+    shallowest = min(abs(slope) for _, _, _, slope in crossings)
+    comparator = [thresholds[signal] / slope for signal, _, _, slope in crossings]
+    transition = [error + shift for (_, _, error, _), shift in zip(crossings, comparator)]
+    return {
+        "transition_rms_lsb": rms(transition),
+        "transition_max_lsb": max(abs(value) for value in transition),
+        "comparator_rms_lsb": rms(comparator),
+        "comparator_worst_rms_lsb": rms(thresholds) / shallowest,
+        "comparator_offset_rms_mv": 1e3 * rms(thresholds),
+        "slope_min_mv_per_lsb": 1e3 * shallowest,
     }
 
 

@@ -40,11 +40,11 @@ foreach end -0.5 0.5
   let tail_margin = $tail_margin
   let input_margin = $input_margin
   foreach stage pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 pre16 dummy_low0 dummy_low1 dummy_high0 dummy_high1
-    let tail_margin = min(tail_margin, v(x{$stage}.tail_a) - @m.x{$stage}.xtail_a.msky130_fd_pr__nfet_01v8[vdsat])
-    let tail_margin = min(tail_margin, v(x{$stage}.tail_b) - @m.x{$stage}.xtail_b.msky130_fd_pr__nfet_01v8[vdsat])
+    let tail_margin = min(tail_margin, v(xchain.x{$stage}.tail_a) - @m.xchain.x{$stage}.xtail_a.msky130_fd_pr__nfet_01v8[vdsat])
+    let tail_margin = min(tail_margin, v(xchain.x{$stage}.tail_b) - @m.xchain.x{$stage}.xtail_b.msky130_fd_pr__nfet_01v8[vdsat])
     foreach device inp refp inn refn
-      let margin = @m.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let idle = @m.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[id] lt 2.5e-6
+      let margin = @m.xchain.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xchain.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let idle = @m.xchain.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[id] lt 2.5e-6
       let input_margin = min(input_margin, margin + idle)
     end
   end

@@ -1,5 +1,6 @@
 import ctypes
 import ctypes.util
+import os
 
 ERROR_WORDS = ("error", "fatal", "could not find", "unknown subckt", "singular matrix")
 
@@ -71,3 +72,25 @@ class Session:
 
     def close(self):
         self.log.close()
+
+
+def signoff_environment():
+    """Header, netlist, run folder, supply and temperature that signoff gives a command bench."""
+    try:
+        header, netlist, folder = (os.environ[key] for key in
+                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        return header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as error:
+        raise SpiceError(f"{error.args[0]} is not set; run through signoff") from error
+
+
+def start(folder, deck):
+    """A session with the deck written to run.sp in the run folder and sourced."""
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    session = Session(os.path.join(folder, "run.log"))
+    for setting in ("num_threads=1", "ngbehavior=hsa", "ng_nomodcheck"):
+        session.command(f"set {setting}")
+    session.command(f"source {path}")
+    return session

@@ -2,8 +2,17 @@ track_hold hold gain error, full-scale settling and droop
 .include ../spice/track_hold.spice
 .include ../spice/clock_gen.spice
 
-vdd vdd 0 {vdd}
+* PREAMPS AS THE LOAD
+* The track-and-hold drives the real static chain, whose 21 preamp inputs and their tail
+* nodes load the hold nodes vinp and vinn.
+.include chain.inc
 vss vss 0 0
+vtrim_high trim_high 0 {vdd}
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 trim_high 1k
 
 * CLOCK
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
@@ -16,26 +25,18 @@ cw_phib phib vss 30f  $ 300 um to the switches
 * INPUT
 * vd = -0.46 V, then +0.46 V from the track phase that starts at 40 ns. The step is in
 * place before the switches close at any corner.
-vinp inp_src 0 pwl(0 0.67 40.5n 0.67 40.6n 1.13)
-vinn inn_src 0 pwl(0 1.13 40.5n 1.13 40.6n 0.67)
+vsrcp inp_src 0 pwl(0 0.67 40.5n 0.67 40.6n 1.13)
+vsrcn inn_src 0 pwl(0 1.13 40.5n 1.13 40.6n 0.67)
 rinp inp_src inp 50
 rinn inn_src inn 50
-xth vdd vss inp inn phi phib outp outn track_hold
+xth vdd vss inp inn phi phib vinp vinn track_hold
 
-* PREAMP INPUTS
-vdrain pre_drain 0 {vdd - 0.41}
-vtail pre_tail 0 0.3
-xprep pre_drain outp pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 m=21 ad=8.82 as=11.97 pd=64.68 ps=86.28   $ the preamp input device
-xpren pre_drain outn pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 m=21 ad=8.82 as=11.97 pd=64.68 ps=86.28
-cw_outp outp vss 50f   $ 500 um along the preamp row
-cw_outn outn vss 50f
-
-.save v(outp) v(outn) v(phi) v(vdd)
+.save v(vinp) v(vinn) v(phi) v(vdd)
 
 .control
 set num_threads=1
 tran 10p 81n
-let held = v(outp) - v(outn)
+let held = v(vinp) - v(vinn)
 
 * HELD VALUES
 * Read 3 ns into the hold. Droop runs from 1 ns after the sampling edge to the comparator edge.
@@ -46,14 +47,16 @@ meas tran held_start find held at=76.05n
 meas tran held_end find held at=80.05n
 
 * TIME CONSTANT
-* From the step response 1 and 2 ns after the switches close.
+* From the tail of the step response, while the error falls from 10 % to 1 % of the step.
+* The preamp tails kick the hold nodes at the start of the track phase, so the first
+* nanosecond is not a single exponential.
 let half = v(vdd)[0] / 2
 meas tran t_track when v(phi)=$&half rise=1 td=40n
-let t_one = t_track + 1n
-let t_two = t_track + 2n
-meas tran held_one find held at=$&t_one
-meas tran held_two find held at=$&t_two
-let tau_ps = 1e12 * 1n / ln((held_high - held_one) / (held_high - held_two))
+let level_ten = held_high - 0.1 * (held_high - held_low)
+let level_one = held_high - 0.01 * (held_high - held_low)
+meas tran t_ten when held=$&level_ten rise=1 td=$&t_track
+meas tran t_one when held=$&level_one rise=1 td=$&t_track
+let tau_ps = 1e12 * (t_one - t_ten) / ln(10)
 
 let gain = (held_high - held_low) / 0.92
 let gain_error_pct = 100 * (gain - 1)

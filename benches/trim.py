@@ -2,7 +2,7 @@ import os
 import resource
 import sys
 
-from spice_session import Session, SpiceError
+from spice_session import SpiceError, signoff_environment, start
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LSB = 0.015625
@@ -47,12 +47,12 @@ cw_phib phib 0 10f
 xhold vdd 0 hold_inp hold_inn phi phib vinp vinn track_hold
 xfine1 vdd 0 s1p s1n clkcmp fine1 fine1_n comparator
 xfine15 vdd 0 s15p s15n clkcmp fine15 fine15_n comparator
-xcoarse0 vdd 0 p0p p0n clkcmp coarse0 coarse0_n comparator
-xcoarse1 vdd 0 p2p p2n clkcmp coarse1 coarse1_n comparator
-xcoarse2 vdd 0 p6p p6n clkcmp coarse2 coarse2_n comparator
-xcoarse3 vdd 0 p10p p10n clkcmp coarse3 coarse3_n comparator
-xcoarse4 vdd 0 p14p p14n clkcmp coarse4 coarse4_n comparator
-xcoarse5 vdd 0 p16p p16n clkcmp coarse5 coarse5_n comparator
+xcoarse0 vdd 0 p0p p0n clkcmp coarse0 coarse0_n coarse_comparator
+xcoarse1 vdd 0 p2p p2n clkcmp coarse1 coarse1_n coarse_comparator
+xcoarse2 vdd 0 p6p p6n clkcmp coarse2 coarse2_n coarse_comparator
+xcoarse3 vdd 0 p10p p10n clkcmp coarse3 coarse3_n coarse_comparator
+xcoarse4 vdd 0 p14p p14n clkcmp coarse4 coarse4_n coarse_comparator
+xcoarse5 vdd 0 p16p p16n clkcmp coarse5 coarse5_n coarse_comparator
 .save v(fine1) v(fine15)
 .options klu
 """
@@ -135,21 +135,13 @@ def deck(header, netlist):
 def main(argv):
     offset = float(argv[0]) if argv else 0.0
     try:
-        header, netlist, folder = (os.environ[key] for key in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as error:
-        print(f"trim.py: {error.args[0]} is not set; run through signoff", file=sys.stderr)
+        header, netlist, folder, vdd, temp = signoff_environment()
+    except SpiceError as error:
+        print(f"trim.py: {error}", file=sys.stderr)
         return 2
-    path = os.path.join(folder, "run.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(header, netlist))
 
     try:
-        session = Session(os.path.join(folder, "run.log"))
-        for setting in ("num_threads=1", "ngbehavior=hsa", "ng_nomodcheck"):
-            session.command(f"set {setting}")
-        session.command(f"source {path}")
+        session = start(folder, deck(header, netlist))
         trim = Trim(session, offset)
         trim.conditions(TRIM_VDD, TRIM_TEMP)
         code_low, code_high, code = trim.search()

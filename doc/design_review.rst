@@ -74,7 +74,8 @@ Severity: B blocks a binding row, M eats the margin of a row, m is minor.
      - B
      - signoff/folder_bank.toml of kind analog with one row on the folder bank alone,
        locked when the drawing starts.
-     - not built yet; listed in signoff/pending
+     - signoff/folder_bank.toml (DRC, LVS, row folder_bandwidth); planted layout fault
+       folder_bank_ring_tap
 
 A second reading of the plan and the specification, again by hand, added two cases.
 Both held for the plan as written.
@@ -108,3 +109,103 @@ Both held for the plan as written.
      - The gated model run takes the fixed-seed mismatch crossings of the offset bench
        at the same corner; the nominal run is for information only.
      - not built yet: the rule stands in the model's row in signoff/pending
+
+Review of the first cut
+-----------------------
+
+The first cut met every transistor row of the limits on the schematic. A reading of its
+netlists, benches and clean-clone run, with cases of its own run outside CI, found the
+following. Each was worked with a failing case, and the fix was then run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 6 30 18
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - V1
+     - The fine comparator alone had 13.2 mV sigma of offset at tt. The fine signals cross
+       zero at 2.1 to 3.3 V/V from the input, so this is 0.29 to 0.4 LSB, and with the
+       crossing offset the transitions move by about 0.31 LSB sigma. The SNDR sum then
+       falls to about 33.5 dB, under the 34 dB row.
+     - B
+     - A static gain stage (NMOS pair W=6 L=0.75 on 26 kOhm res_high_po loads, gain
+       about 5.8) ahead of the strong-arm, which divides the latch offset by its gain.
+       The coarse comparators keep the plain strong-arm (coarse_comparator), which has
+       8 LSB of margin at the inner thresholds.
+     - ``offset`` bench, row comparator_input_offset (at most 0.1 LSB through the
+       shallowest slope, mean of 20 samples); ``comparator`` bench
+   * - V2
+     - The offset bench left the comparators out, and the comparator bench's +-12 mV
+       window could not hold a draw beyond one sigma, so 23 of 24 mismatch runs were void.
+     - M
+     - The offset bench also searches the thresholds of 16 fine comparators in the same
+       sample and prints transition_rms_lsb. The comparator bench ramps over 5 sigma of
+       each cell and fails when no flip is found.
+     - rows transition_offset and comparator_input_offset; ``tests/test_offset.py``
+   * - V3
+     - The track_hold bench settled a 0.92 V step to 0.83 LSB at ss_hot and 0.89 LSB at
+       ss_cold, and the converter read 62 and 1 for code centres 63.5 and 0.5 at ss_hot.
+     - B
+     - Transmission gates 1.5 times wider, preamp input devices at W=44 L=0.35, a close
+       delay of gate delays, and the track_hold bench loaded by the real static chain.
+     - rows hold_settling and step_code_error at every corner
+   * - V4
+     - No whole-converter run had mismatch, although a transition is often more than half
+       an LSB off.
+     - M
+     - The ramp bench runs three fixed-seed mismatch samples at tt.
+     - rows ramp_mismatch_code_error and ramp_mismatch_missing_codes
+   * - V5
+     - benches/chain.inc repeated the static chain of spice/fold_adc.spice.
+     - m
+     - spice/static_chain.spice holds bias, ladder, preamps and folder bank, and both the
+       top and the benches instantiate it.
+     - every bench
+   * - V6
+     - The effective sampling instant is about 0.4 ns before the rising CLK edge at tt.
+     - m
+     - Given in the datasheet.
+     - doc/datasheet.md
+
+Review of the comparator gain stage
+-----------------------------------
+
+The gain stage of V1 changes the architecture, so it was read again by a reviewer who had
+no part in it, with the requirements, the plan and the new cell, and with short runs of the
+reviewer's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 6 30 18
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - C1
+     - The bandwidth row reads the ring node, but the latch decides on the gain stage's
+       outputs behind 26 kOhm. With the extracted bank the latch input was at 103.5 MHz at
+       ss_hot against 108.2 MHz at the ring, and 102.0 MHz at ff with high resistors and
+       capacitors at 1.71 V and 85 C.
+     - M
+     - The bandwidth bench also prints latch_f3db_mhz, held at 100 MHz at the slow corners.
+       The preamp input devices went to W=44, which raised both figures.
+     - row latch_bandwidth
+   * - C2
+     - The ring common mode is 0.907 V at ss_hot, where the gain stage's tail had 10 mV
+       above VDSAT. The comparator bench ran at 1.1 V at every corner.
+     - m
+     - Tail and reference twice as wide (VDSAT about 0.12 V), and the comparator bench
+       runs the fine cell at VDD - 0.8 V.
+     - ``comparator`` bench, metastability rows at tt and ss_cold
+   * - C3
+     - With the first cut's track-and-hold, the lag of the gain stage added about 3 mV to
+       the first full-scale sample at ss_hot. The cause was the track-and-hold settling.
+     - m
+     - None beyond V3.
+     - row step_code_error at every corner

@@ -11,7 +11,11 @@ xntrim_feed NTRIM PTRIM VDD VDD sky130_fd_pr__pfet_01v8 w=40.32 l=2 nf=32 ad=5.6
 xcell_feed cell_gate PTRIM VDD VDD sky130_fd_pr__pfet_01v8 w=20.16 l=2 nf=16 ad=2.8224 as=3.2004 pd=24.64 ps=27.76   $ 10 uA
 
 * FOLDER TAIL REFERENCE
-xfold NFOLD NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=2 ad=0.84 as=1.74 pd=6.56 ps=13.16   $ unit of the W=30 folder tails
+* The drawn folder tails extract as separate 3 um devices, and the kit's model gives a
+* finger of an nf device up to 10 % more or less current, so the reference is two separate
+* devices as well.
+xfold_a NFOLD NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfold_b NFOLD NFOLD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * TRIM DAC REFERENCE
 xntrim NTRIM NTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=32 ad=4.48 as=4.78 pd=40.96 ps=43.56   $ 20 uA, 6.4 DAC units

@@ -4,14 +4,17 @@ xcmpn CLKCMP CLK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.84 as=1.29
 xcmpp CLKCMP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.68 as=2.58 pd=1.12 ps=13.72
 
 * CLOSE DELAY
-* The switches close on an RC delay of the falling clock edge, so the comparators have
-* decided before their inputs move.
-xinn clk_b CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinp clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrdel clk_b delay VSS sky130_fd_pr__res_high_po w=0.35 l=9   $ sets close_margin, 0.61 ns at ff_hot
-xcdel delay VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xlaten late delay VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatep late delay VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* The switches close four long-channel inverter delays after the falling clock edge, so the
+* comparators have decided before their inputs move. A gate delay follows the MOS corner as
+* the comparators do, where an RC delay would add the resistor and capacitor corners.
+xdelay1n delay1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelay1p delay1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.45 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdelay2n delay2 delay1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelay2p delay2 delay1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.45 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdelay3n delay3 delay2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelay3p delay3 delay2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.45 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdelay4n late delay3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ l sets close_margin_ps, 0.56 ns at ff, -40 C, 1.89 V
+xdelay4p late delay3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.45 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * TRACK PHASE
 xnorn1 track CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,7 +30,7 @@ xphip PHI track_b VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.24 as=3.
 
 * PHIB DRIVER
 * The always-on transmission gate stands in for the extra inverter of the PHI path, which
-* keeps the PHI fall and the PHIB rise within 12 ps of each other at every corner.
+* keeps the PHIB rise within 25 ps of the PHI fall at every corner.
 xtgn track_d VDD track VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtgp track_d VSS track VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xphibn PHIB track_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.12 as=1.72 pd=1.12 ps=9.72

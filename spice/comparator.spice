@@ -1,14 +1,27 @@
 .subckt comparator VDD VSS INP INN CLK OUTP OUTN
-* TAIL
+* PREAMP BIAS
+* The tail is mirrored from a resistor reference inside the cell, so the preamp current does
+* not follow the input common mode, which moves with the ring and the supply.
+xrref VDD bias VSS sky130_fd_pr__res_high_po_0p35 l=120   $ about 9 uA at tt
+xbias bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xpre_tail pre_tail bias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9   $ wide for 0.12 V of VDSAT, the ring sits at 0.91 V at ss_hot
+
+* PREAMP
+xpre_inp amp_n INP pre_tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.75 nf=2 ad=0.84 as=1.74 pd=0.56 ps=13.16   $ 4.5 um2 sets the offset, and its gate capacitance loads the ring
+xpre_inn amp_p INN pre_tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.75 nf=2 ad=0.84 as=1.74 pd=0.56 ps=13.16
+xload_n VDD amp_n VSS sky130_fd_pr__res_high_po_0p69 l=55   $ 26 kOhm, gain 5.8 at tt
+xload_p VDD amp_p VSS sky130_fd_pr__res_high_po_0p69 l=55
+
+* STRONG-ARM TAIL
 xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=2.32 pd=0.56 ps=17.16
 
-* INPUT PAIR
-xinp drain_p INP tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.56 as=1.16 pd=0.56 ps=9.16   $ fixed, the folder bank is loaded by exactly this pair
-xinn drain_n INN tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.56 as=1.16 pd=0.56 ps=9.16
+* STRONG-ARM INPUT PAIR
+xinp drain_p amp_p tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=2.32 pd=0.56 ps=17.16
+xinn drain_n amp_n tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=2.32 pd=0.56 ps=17.16
 
 * LATCH
-xlnp latch_p latch_n drain_p VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 3 um halves the latch offset at 1.45 V CM, for 30 ps more decision time
-xlnn latch_n latch_p drain_n VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlnp latch_p latch_n drain_p VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.56 as=1.16 pd=0.56 ps=9.16
+xlnn latch_n latch_p drain_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.56 as=1.16 pd=0.56 ps=9.16
 xlpp latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlpn latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -9,42 +9,12 @@ cw_phib phib VSS 10f
 
 * TRACK AND HOLD
 xhold VDD VSS VINP VINN phi phib holdp holdn track_hold
-cw_holdp holdp VSS 40f $ 400 um along 21 preamps
-cw_holdn holdn VSS 40f
 
-* BIAS AND LADDER
-xbias VDD VSS IBIAS npre nfold ntrim ptrim bias
-xladder VDD VSS VREFT VREFB ntrim ptrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 ladder
-
-* PREAMPS
-* The dummies see the end taps, so they cross at x = 0 and x = 64 like their neighbours.
-xdummy_low1 VDD VSS holdp holdn tap0 tap16 npre dummy_low1_p dummy_low1_n preamp
-xdummy_low0 VDD VSS holdp holdn tap0 tap16 npre dummy_low0_p dummy_low0_n preamp
-xpre0 VDD VSS holdp holdn tap0 tap16 npre p0p p0n preamp
-xpre1 VDD VSS holdp holdn tap1 tap15 npre p1p p1n preamp
-xpre2 VDD VSS holdp holdn tap2 tap14 npre p2p p2n preamp
-xpre3 VDD VSS holdp holdn tap3 tap13 npre p3p p3n preamp
-xpre4 VDD VSS holdp holdn tap4 tap12 npre p4p p4n preamp
-xpre5 VDD VSS holdp holdn tap5 tap11 npre p5p p5n preamp
-xpre6 VDD VSS holdp holdn tap6 tap10 npre p6p p6n preamp
-xpre7 VDD VSS holdp holdn tap7 tap9 npre p7p p7n preamp
-xpre8 VDD VSS holdp holdn tap8 tap8 npre p8p p8n preamp
-xpre9 VDD VSS holdp holdn tap9 tap7 npre p9p p9n preamp
-xpre10 VDD VSS holdp holdn tap10 tap6 npre p10p p10n preamp
-xpre11 VDD VSS holdp holdn tap11 tap5 npre p11p p11n preamp
-xpre12 VDD VSS holdp holdn tap12 tap4 npre p12p p12n preamp
-xpre13 VDD VSS holdp holdn tap13 tap3 npre p13p p13n preamp
-xpre14 VDD VSS holdp holdn tap14 tap2 npre p14p p14n preamp
-xpre15 VDD VSS holdp holdn tap15 tap1 npre p15p p15n preamp
-xpre16 VDD VSS holdp holdn tap16 tap0 npre p16p p16n preamp
-xdummy_high0 VDD VSS holdp holdn tap16 tap0 npre dummy_high0_p dummy_high0_n preamp
-xdummy_high1 VDD VSS holdp holdn tap16 tap0 npre dummy_high1_p dummy_high1_n preamp
-
-* FOLDERS AND RING
-xfolders VDD VSS nfold
-+ p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n p16p p16n
-+ s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n s8p s8n s9p s9n s10p s10n s11p s11n s12p s12n s13p s13n s14p s14n s15p s15n
-+ folder_bank
+* STATIC CHAIN
+xchain VDD VSS holdp holdn VREFT VREFB IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 p0p p0n p1p p1n p2p p2n
++ p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n
++ p14p p14n p15p p15n p16p p16n s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n s8p
++ s8n s9p s9n s10p s10n s11p s11n s12p s12n s13p s13n s14p s14n s15p s15n static_chain
 
 * FINE COMPARATORS
 xfine0 VDD VSS s0p s0n clkcmp FINE0 fine0_n comparator
@@ -66,10 +36,10 @@ xfine15 VDD VSS s15p s15n clkcmp FINE15 fine15_n comparator
 
 * COARSE COMPARATORS
 * on the preamps that cross at x = 0, 8, 24, 40, 56 and 64
-xcoarse0 VDD VSS p0p p0n clkcmp COARSE0 coarse0_n comparator
-xcoarse1 VDD VSS p2p p2n clkcmp COARSE1 coarse1_n comparator
-xcoarse2 VDD VSS p6p p6n clkcmp COARSE2 coarse2_n comparator
-xcoarse3 VDD VSS p10p p10n clkcmp COARSE3 coarse3_n comparator
-xcoarse4 VDD VSS p14p p14n clkcmp COARSE4 coarse4_n comparator
-xcoarse5 VDD VSS p16p p16n clkcmp COARSE5 coarse5_n comparator
+xcoarse0 VDD VSS p0p p0n clkcmp COARSE0 coarse0_n coarse_comparator
+xcoarse1 VDD VSS p2p p2n clkcmp COARSE1 coarse1_n coarse_comparator
+xcoarse2 VDD VSS p6p p6n clkcmp COARSE2 coarse2_n coarse_comparator
+xcoarse3 VDD VSS p10p p10n clkcmp COARSE3 coarse3_n coarse_comparator
+xcoarse4 VDD VSS p14p p14n clkcmp COARSE4 coarse4_n coarse_comparator
+xcoarse5 VDD VSS p16p p16n clkcmp COARSE5 coarse5_n coarse_comparator
 .ends fold_adc

@@ -19,8 +19,8 @@ xtail0_3 tail0_3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=10 ad=4.2 a
 xpair0_4p S0N P16P tail0_4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
 xpair0_4n S0P P16N tail0_4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
 xtail0_4 tail0_4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=10 ad=4.2 as=5.1 pd=32.8 ps=39.4
-xload0p VDD S0P VSS sky130_fd_pr__res_high_po w=2 l=16 $ 2.8 kOhm, CM near VDD - 0.7 V
-xload0n VDD S0N VSS sky130_fd_pr__res_high_po w=2 l=16
+xload0p VDD S0P VSS sky130_fd_pr__res_high_po_2p85 l=22.93 $ a kit width, 2.74 kOhm at tt, CM near VDD - 0.7 V
+xload0n VDD S0N VSS sky130_fd_pr__res_high_po_2p85 l=22.93
 
 * FOLDER 1
 xpair1_0p S4N P1P tail1_0 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
@@ -41,8 +41,8 @@ xtail1_3 tail1_3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=10 ad=4.2 a
 xpair1_4p S4N VSS tail1_4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
 xpair1_4n S4P VDD tail1_4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
 xtail1_4 tail1_4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=10 ad=4.2 as=5.1 pd=32.8 ps=39.4
-xload1p VDD S4P VSS sky130_fd_pr__res_high_po w=2 l=16
-xload1n VDD S4N VSS sky130_fd_pr__res_high_po w=2 l=16
+xload1p VDD S4P VSS sky130_fd_pr__res_high_po_2p85 l=22.93
+xload1n VDD S4N VSS sky130_fd_pr__res_high_po_2p85 l=22.93
 
 * FOLDER 2
 xpair2_0p S8N P2P tail2_0 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
@@ -61,8 +61,8 @@ xtail2_3 tail2_3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=10 ad=4.2 a
 xpair2_4p S8N VSS tail2_4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
 xpair2_4n S8P VDD tail2_4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
 xtail2_4 tail2_4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=10 ad=4.2 as=5.1 pd=32.8 ps=39.4
-xload2p VDD S8P VSS sky130_fd_pr__res_high_po w=2 l=16
-xload2n VDD S8N VSS sky130_fd_pr__res_high_po w=2 l=16
+xload2p VDD S8P VSS sky130_fd_pr__res_high_po_2p85 l=22.93
+xload2n VDD S8N VSS sky130_fd_pr__res_high_po_2p85 l=22.93
 
 * FOLDER 3
 xpair3_0p S12N P3P tail3_0 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
@@ -81,109 +81,41 @@ xtail3_3 tail3_3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=10 ad=4.2 a
 xpair3_4p S12N VSS tail3_4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
 xpair3_4n S12P VDD tail3_4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
 xtail3_4 tail3_4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=10 ad=4.2 as=5.1 pd=32.8 ps=39.4
-xload3p VDD S12P VSS sky130_fd_pr__res_high_po w=2 l=16
-xload3n VDD S12N VSS sky130_fd_pr__res_high_po w=2 l=16
+xload3p VDD S12P VSS sky130_fd_pr__res_high_po_2p85 l=22.93
+xload3n VDD S12N VSS sky130_fd_pr__res_high_po_2p85 l=22.93
 
 * INTERPOLATION RING
-xring0p S0P S1P VSS sky130_fd_pr__res_high_po w=1.41 l=3.4 $ outer segments 1.06 kOhm, inner 0.88 kOhm
-xring1p S1P S2P VSS sky130_fd_pr__res_high_po w=1.41 l=2.6 $ the 1.2 ratio offsets the fold compression at the quarter taps
-xring2p S2P S3P VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring3p S3P S4P VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring4p S4P S5P VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring5p S5P S6P VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring6p S6P S7P VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring7p S7P S8P VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring8p S8P S9P VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring9p S9P S10P VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring10p S10P S11P VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring11p S11P S12P VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring12p S12P S13P VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring13p S13P S14P VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring14p S14P S15P VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring15p S15P S0N VSS sky130_fd_pr__res_high_po w=1.41 l=3.4 $ crosses over to close the ring on the inverted F0
-xring0n S0N S1N VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring1n S1N S2N VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring2n S2N S3N VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring3n S3N S4N VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring4n S4N S5N VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring5n S5N S6N VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring6n S6N S7N VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring7n S7N S8N VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring8n S8N S9N VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring9n S9N S10N VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring10n S10N S11N VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring11n S11N S12N VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring12n S12N S13N VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-xring13n S13N S14N VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring14n S14N S15N VSS sky130_fd_pr__res_high_po w=1.41 l=2.6
-xring15n S15N S0P VSS sky130_fd_pr__res_high_po w=1.41 l=3.4 $ crosses over to close the ring on the inverted F0
+xring0p S0P S1P VSS sky130_fd_pr__res_high_po_1p41 l=3.4 $ outer segments 1.06 kOhm, inner 0.90 kOhm, the kit's 1p41 model as Magic extracts it
+xring1p S1P S2P VSS sky130_fd_pr__res_high_po_1p41 l=2.6 $ the 1.2 ratio offsets the fold compression at the quarter taps
+xring2p S2P S3P VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring3p S3P S4P VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring4p S4P S5P VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring5p S5P S6P VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring6p S6P S7P VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring7p S7P S8P VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring8p S8P S9P VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring9p S9P S10P VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring10p S10P S11P VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring11p S11P S12P VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring12p S12P S13P VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring13p S13P S14P VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring14p S14P S15P VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring15p S15P S0N VSS sky130_fd_pr__res_high_po_1p41 l=3.4 $ crosses over to close the ring on the inverted F0
+xring0n S0N S1N VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring1n S1N S2N VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring2n S2N S3N VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring3n S3N S4N VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring4n S4N S5N VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring5n S5N S6N VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring6n S6N S7N VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring7n S7N S8N VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring8n S8N S9N VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring9n S9N S10N VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring10n S10N S11N VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring11n S11N S12N VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring12n S12N S13N VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xring13n S13N S14N VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring14n S14N S15N VSS sky130_fd_pr__res_high_po_1p41 l=2.6
+xring15n S15N S0P VSS sky130_fd_pr__res_high_po_1p41 l=3.4 $ crosses over to close the ring on the inverted F0
 
-* WIRE LOAD
-cw_p0p P0P VSS 15f $ 150 um of metal 2 from the preamp row
-cw_p0n P0N VSS 15f
-cw_p1p P1P VSS 15f
-cw_p1n P1N VSS 15f
-cw_p2p P2P VSS 15f
-cw_p2n P2N VSS 15f
-cw_p3p P3P VSS 15f
-cw_p3n P3N VSS 15f
-cw_p4p P4P VSS 15f
-cw_p4n P4N VSS 15f
-cw_p5p P5P VSS 15f
-cw_p5n P5N VSS 15f
-cw_p6p P6P VSS 15f
-cw_p6n P6N VSS 15f
-cw_p7p P7P VSS 15f
-cw_p7n P7N VSS 15f
-cw_p8p P8P VSS 15f
-cw_p8n P8N VSS 15f
-cw_p9p P9P VSS 15f
-cw_p9n P9N VSS 15f
-cw_p10p P10P VSS 15f
-cw_p10n P10N VSS 15f
-cw_p11p P11P VSS 15f
-cw_p11n P11N VSS 15f
-cw_p12p P12P VSS 15f
-cw_p12n P12N VSS 15f
-cw_p13p P13P VSS 15f
-cw_p13n P13N VSS 15f
-cw_p14p P14P VSS 15f
-cw_p14n P14N VSS 15f
-cw_p15p P15P VSS 15f
-cw_p15n P15N VSS 15f
-cw_p16p P16P VSS 15f
-cw_p16n P16N VSS 15f
-cw_s0p S0P VSS 10f $ 100 um to the fine comparator
-cw_s0n S0N VSS 10f
-cw_s1p S1P VSS 10f
-cw_s1n S1N VSS 10f
-cw_s2p S2P VSS 10f
-cw_s2n S2N VSS 10f
-cw_s3p S3P VSS 10f
-cw_s3n S3N VSS 10f
-cw_s4p S4P VSS 10f
-cw_s4n S4N VSS 10f
-cw_s5p S5P VSS 10f
-cw_s5n S5N VSS 10f
-cw_s6p S6P VSS 10f
-cw_s6n S6N VSS 10f
-cw_s7p S7P VSS 10f
-cw_s7n S7N VSS 10f
-cw_s8p S8P VSS 10f
-cw_s8n S8N VSS 10f
-cw_s9p S9P VSS 10f
-cw_s9n S9N VSS 10f
-cw_s10p S10P VSS 10f
-cw_s10n S10N VSS 10f
-cw_s11p S11P VSS 10f
-cw_s11n S11N VSS 10f
-cw_s12p S12P VSS 10f
-cw_s12n S12N VSS 10f
-cw_s13p S13P VSS 10f
-cw_s13n S13N VSS 10f
-cw_s14p S14P VSS 10f
-cw_s14n S14N VSS 10f
-cw_s15p S15P VSS 10f
-cw_s15n S15N VSS 10f
-cw_nbias NBIAS VSS 40f $ 400 um along the bank
 .ends folder_bank

@@ -1,11 +1,11 @@
 .subckt preamp VDD VSS INP INN REFP REFN NBIAS OUTP OUTN
 * PAIR A
-xinp OUTN INP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 ad=8.82 as=11.97 pd=64.68 ps=86.28   $ W/L 126 at L=0.5, in moderate inversion; six fingers keep the drains small
-xrefp OUTP REFP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 ad=8.82 as=11.97 pd=64.68 ps=86.28
+xinp OUTN INP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=6 ad=6.16 as=8.36 pd=45.2 ps=60.3   $ W/L 126, in moderate inversion; 15 um2 keeps the load on the hold capacitors small
+xrefp OUTP REFP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=6 ad=6.16 as=8.36 pd=45.2 ps=60.3
 
 * PAIR B
-xinn OUTP INN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 ad=8.82 as=11.97 pd=64.68 ps=86.28
-xrefn OUTN REFN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=63 l=0.5 nf=6 ad=8.82 as=11.97 pd=64.68 ps=86.28
+xinn OUTP INN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=6 ad=6.16 as=8.36 pd=45.2 ps=60.3
+xrefn OUTN REFN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=6 ad=6.16 as=8.36 pd=45.2 ps=60.3
 
 * TAILS
 xtail_a tail_a NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=20 ad=42 as=46.5 pd=305.6 ps=336.2   $ weak inversion, VDSAT near 60 mV at 0.65 V input

@@ -46,6 +46,9 @@ def ramp_inputs():
     return [(k + 0.5) * codes.LSB - 0.5 for k in range(64)]
 
 
+def step_inputs():
+    return [(0.5 if k % 2 == 0 else 63.5) * codes.LSB - 0.5 for k in range(16)]
+
 
 # KNOWN ANSWERS
 def test_ideal_ramp_has_no_error(tmp_path):
@@ -80,6 +83,24 @@ def test_sine_against_sampled_input(tmp_path):
     assert figures == {"code_error_lsb": 0, "samples_decoded": 32}
 
 
+def test_settled_steps_have_no_error(tmp_path):
+    path = converter_run(tmp_path / "step.txt", step_inputs())
+    figures = codes.step_figures(codes.samples(codes.read_table(path), PERIOD), 16)
+    assert figures == {"code_error_lsb": 0, "samples_decoded": 16}
+
+
+@pytest.mark.parametrize("errors", [{4: 1, 9: -2}, {4: 2, 9: -1}])
+def test_step_short_of_either_end_is_seen(tmp_path, errors):
+    path = converter_run(tmp_path / "step.txt", step_inputs(), errors=errors)
+    assert codes.step_figures(codes.samples(codes.read_table(path), PERIOD), 16)["code_error_lsb"] == 2
+
+
+def test_step_bench_on_a_ramp_fails(tmp_path):
+    path = converter_run(tmp_path / "ramp.txt", ramp_inputs()[:16])
+    with pytest.raises(codes.MeasurementError, match="does not step"):
+        codes.step_figures(codes.samples(codes.read_table(path), PERIOD), 16)
+
+
 # WRONG EDGE, LATENCY OR SIGN
 def test_one_cycle_short_latency_is_seen(tmp_path):
     path = converter_run(tmp_path / "ramp.txt", ramp_inputs(), latency=1, cycles=68)
@@ -104,6 +125,12 @@ def test_last_samples_missing_fail(tmp_path):
     path = converter_run(tmp_path / "ramp.txt", ramp_inputs(), cycles=66)
     with pytest.raises(codes.MeasurementError, match="samples decoded"):
         codes.ramp_figures(codes.samples(codes.read_table(path), PERIOD), 64)
+
+
+def test_step_samples_missing_fail(tmp_path):
+    path = converter_run(tmp_path / "step.txt", step_inputs(), cycles=18)
+    with pytest.raises(codes.MeasurementError, match="samples decoded"):
+        codes.step_figures(codes.samples(codes.read_table(path), PERIOD), 16)
 
 
 def test_missing_file_fails(tmp_path):

@@ -37,7 +37,7 @@ def fine_signals(table_path, output):
     plt.xlim(-2, 66)
     plt.xlabel("input x (LSB)")
     plt.ylabel("s_i (V differential)")
-    plt.title("Fine signals s0 to s15, tt, mismatch sample 1 (folders blue, ring taps orange)", fontsize=9)
+    plt.title("Fine signals s0 to s15, tt, mismatch sample 1, folder bank extracted", fontsize=9)
     plt.grid(alpha=0.3)
     plt.tight_layout()
     plt.savefig(output)
@@ -46,15 +46,15 @@ def fine_signals(table_path, output):
 
 def main(argv):
     if len(argv) != 4:
-        raise SystemExit("usage: plots.py RAMP_TABLE SINE_TABLE CROSSINGS_TABLE OUTPUT_FOLDER")
-    ramp, sine, crossings, folder = argv
+        raise SystemExit("usage: plots.py RAMP_TABLE SINE_TABLE FINE_SIGNAL_TABLE OUTPUT_FOLDER")
+    ramp, sine, signals, folder = argv
     os.makedirs(folder, exist_ok=True)
     try:
-        transfer(ramp, "64-step ramp at code centres, 100 MS/s, tt (schematic)",
+        transfer(ramp, "64-step ramp at code centres, 100 MS/s, tt (folder bank extracted)",
                  os.path.join(folder, "ramp_tt.png"))
-        transfer(sine, "4.81 MHz sine at -0.5 dBFS, 100 MS/s, tt (schematic)",
+        transfer(sine, "4.81 MHz sine at -0.5 dBFS, 100 MS/s, tt (folder bank extracted)",
                  os.path.join(folder, "sine_tt.png"))
-        fine_signals(crossings, os.path.join(folder, "fine_signals_tt.png"))
+        fine_signals(signals, os.path.join(folder, "fine_signals_tt.png"))
     except codes.MeasurementError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
