@@ -77,7 +77,7 @@ def deck(name, header, netlist):
 {harness}
 {source}
 .options klu
-.tran 20p {stop:.4g} 0 200p
+.tran 20p {stop:.4g} 0 500p
 .save {" ".join(SAVED)} i(vdd)
 .control
 set wr_singlescale

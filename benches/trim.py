@@ -9,7 +9,7 @@ LSB = 0.015625
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 CODES = 32
-READ_AT = 14e-9          # after the first evaluation at 10 ns
+READ_AT = 8.5e-9         # after the first evaluation at 7 ns
 RESOLUTION = 0.01        # LSB, transition search
 
 BODY = """
@@ -28,7 +28,9 @@ rtrim1 trim1_src trim1 1k
 rtrim2 trim2_src trim2 1k
 rtrim3 trim3_src trim3 1k
 rtrim4 trim4_src trim4 1k
-vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+* The operating point is taken in track with the forced input, so 2 ns of track phase come
+* before the full 5 ns hold.
+vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 
 * FORCED INPUT

@@ -17,7 +17,7 @@ states through a scan mode.
 ```
 
 The track-and-hold holds while CLK is high. The comparators evaluate on the falling edge
-of CLK, and the switches close again about 0.8 ns later. The preamp tails come from an
+of CLK, and the switches close again four gate delays later. The preamp tails come from an
 open-loop dVGS/R cell, so the preamp gain is a ratio of two res_high_po resistors and
 stays near 4.2 over process, supply and temperature. Four cross-coupled folders fold
 four times each, and a resistive ring interpolates by 4 between them, wrapping from F3
@@ -26,12 +26,17 @@ thermometer code with bubble correction and aligns it with the coarse comparator
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads. The folder bank is not
-drawn yet, so the rows that ask for it extracted are met on the schematic only, and the
-model, scan, logic and flow rows are not built (signoff/pending lists them). The table is
-written by `make results` (tools/results_table.py) from the run's spec/values.csv. The
-datasheet (doc/datasheet.md) has the plots and the trim procedure, and doc/design_review.rst
-the review of the plan.
+The folder bank is drawn (layout/folder_bank.py) and its extraction, capacitance only,
+replaces its schematic in every bench; the other blocks are simulated from their
+schematics with estimated wire loads. The Netlist column gives what the sign-off report
+says, "schematic", because those other blocks are schematics. The drawn folder bank has a
+configuration of its own, signoff/folder_bank.toml, which passes DRC, LVS and its row
+folder_bandwidth at every corner (234 MHz at ss_hot, 14,003 um2). The model, scan, logic
+and flow rows are not built, and one row of the project's own is missed at 1.89 V and
+-40 C (signoff/pending lists them). The table is written by `make results`
+(tools/results_table.py) from the run's spec/values.csv. The datasheet (doc/datasheet.md)
+has the plots, the layout and the trim procedure, doc/design_review.rst the reviews, and
+doc/notes/crossed-corners.md the runs at corners beyond the four locked ones.
 
 <!-- results begin: written by tools/results_table.py -->
 Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
@@ -43,13 +48,13 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | ramp125_code_error (stretch) | at most 1 LSB | 0 | tt | schematic | met |
 | ramp125_missing_codes (stretch) | at most 0 codes | 0 | tt | schematic | met |
 | sine_code_error | at most 1 LSB | 1 | tt | schematic | met |
-| power | at most 16 mW | 9.024 | tt | schematic | met |
-| bandwidth | at least 100 MHz | 117.4 | ss_hot | schematic | met |
-| preamp_gain_min | at least 3.5 | 4.008 | ff_hot | schematic | met |
-| preamp_gain_max | at most 6 | 4.275 | ss_hot | schematic | met |
-| preamp_tail_margin | at least 0 mV | 51.81 | ss_hot temp=-40 vdd=1.71 | schematic | met |
-| offset_sigma | at most 0.3 LSB | 0.1116 | tt, mean of 20 samples | schematic | met |
-| trimmed_full_scale | -0.5 to 0.5 LSB | 0.211 | ff_hot temp=85 vdd=1.71 | schematic | met |
+| power | at most 16 mW | 10.43 | tt | schematic | met |
+| bandwidth | at least 100 MHz | 116.7 | ss_hot | schematic | met |
+| preamp_gain_min | at least 3.5 | 3.919 | ff_hot | schematic | met |
+| preamp_gain_max | at most 6 | 4.212 | ss_cold | schematic | met |
+| preamp_tail_margin | at least 0 mV | 37.21 | ss_hot temp=-40 vdd=1.71 | schematic | met |
+| offset_sigma | at most 0.3 LSB | 0.1457 | tt, mean of 20 samples | schematic | met |
+| trimmed_full_scale | -0.5 to 0.5 LSB | 0.367 | ff_hot temp=85 vdd=1.71 | schematic | met |
 | model_sndr | at least 34 dB | | | | not run (signoff/pending) |
 | model_sndr_stretch (stretch) | at least 36 dB | | | | not run (signoff/pending) |
 | model_agreement | at most 1 LSB | | | | not run (signoff/pending) |
@@ -59,12 +64,21 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | flow_violations | at most 0 violations | | | | not run (signoff/pending) |
 | flow_slack_slow | at least 0 ns | | | | not run (signoff/pending) |
 | flow_slack_fast | at least 0 ns | | | | not run (signoff/pending) |
-| trimmed_full_scale_offset | -0.5 to 0.5 LSB | 0.031 | tt | schematic | met |
-| hold_gain_error | -0.3 to 0.3 % | 0.1203 | tt | schematic | met |
-| hold_time_constant | at most 900 ps | 851.3 | ss_hot | schematic | met |
+| step_code_error | at most 0 LSB | 0 | tt | schematic | met |
+| ramp_mismatch_code_error | at most 1 LSB | 0 | tt sample 1 | schematic | met |
+| ramp_mismatch_missing_codes | at most 0 codes | 0 | tt sample 1 | schematic | met |
+| transition_offset | at most 0.3 LSB | 0.1571 | tt, mean of 20 samples | schematic | met |
+| comparator_input_offset | at most 0.1 LSB | 0.06702 | tt, mean of 20 samples | schematic | met |
+| latch_bandwidth | at least 100 MHz | 110.9 | ss_hot | schematic | met |
+| trimmed_full_scale_offset | -0.5 to 0.5 LSB | 0.062 | tt | schematic | met |
+| hold_gain_error | -0.3 to 0.3 % | 0.2002 | tt | schematic | met |
+| hold_gain_error_cold_high_supply | -0.3 to 0.3 % | 0.8505 | ff_hot temp=-40 vdd=1.89 | schematic | missed |
+| hold_settling | at most 0.25 LSB | 0.1618 | ss_hot | schematic | met |
+| hold_time_constant | at most 900 ps | 418.4 | ss_hot | schematic | met |
 | comparator_metastable_fine | at least 1 | 1 | tt | schematic | met |
 | comparator_metastable_coarse | at least 1 | 1 | tt | schematic | met |
-| switch_close_margin | at least 500 ps | 614.2 | ff_hot | schematic | met |
+| switch_close_margin | at least 500 ps | 605.8 | ff_hot | schematic | met |
+| switch_close_margin_cold | at least 500 ps | 522.5 | ff_hot temp=-40 | schematic | met |
 <!-- results end -->
 
 ## Commands
@@ -72,8 +86,11 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | Command | What it does |
 |---|---|
 | `make` | Builds the back end for the simulator and runs the typical conversion (ramp and sine at tt), then prints its table. |
-| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. |
+| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It takes about 40 minutes on 8 cores. |
 | `make results` | Rewrites the table above from the last `signoff run`. |
+| `make layout` | Draws the folder bank into build/layout/folder_bank.gds. |
+| `make crossed` | Runs each block's shortest bench at the crossed corners of benches/crossed/corners.toml, outside CI. |
+| `make plots` | Redraws the plots of the datasheet from the last `signoff run` (needs matplotlib). |
 
 The sign-off command `signoff` is a tool this project needs. It is installed on the
 machine and is not part of this repository. Its last line is the verdict, and only
@@ -97,7 +114,8 @@ signoff/pending with its reason.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the analog top fold_adc |
+| spice/ | one subcircuit a block, the static chain and the analog top fold_adc |
+| layout/ | the klayout.db script that draws the folder bank |
 | rtl/ | back end and its d_cosim wrapper |
 | benches/ | ngspice decks and the scripts that run and measure them |
 | signoff/ | the configuration, the locked limits and the pending list |

@@ -2,11 +2,15 @@
 
 fold_adc converts a differential input of 1.0 V peak-to-peak about 0.9 V into a 6-bit
 code at 100 MS/s. It is a folding and interpolating converter on SKY130 at 1.71 to
-1.89 V and -40 to 85 C, and it draws 9.0 mW at tt (schematic).
+1.89 V and -40 to 85 C, and it draws 10.4 mW at tt.
 
-Every figure below is from the schematic, with estimated wire loads, in the run
-`signoff run signoff/fold_adc.toml` unless another run is named. The folder bank is not
-drawn yet, so no figure is from an extracted layout.
+Every figure below comes from `signoff run signoff/fold_adc.toml` (or
+`signoff/folder_bank.toml` where named) in the CI run of the commit that carries this
+page, unless another run is named. The folder bank is drawn by layout/folder_bank.py and
+extracted by Magic with capacitance only, and that netlist replaces its schematic in every
+bench. All other blocks are simulated from their schematics with estimated wire loads, so
+the figures are "schematic, folder bank extracted". The run's report labels them
+"schematic" because the other blocks are.
 
 ## Operation
 
@@ -15,45 +19,88 @@ Through the 5 ns hold the 21 preamplifiers compare the held input with the ladde
 four folders combine them and a resistive ring interpolates by 4, giving 16 fine signals
 that cross zero at x = i + 16m, where x = (VINP - VINN + 0.5 V) / 15.625 mV. At the
 falling edge of CLK the 16 fine and 6 coarse comparators decide, and the switches close
-again about 0.8 ns later. The back end registers the comparator states on the next
-rising edge and presents the code two cycles after the sampling edge.
+again four gate delays later, 0.5 to 0.9 ns after the comparator clock. The back end
+registers the comparator states on the next rising edge and presents the code two cycles
+after the sampling edge.
 
 | Block | Design |
 |---|---|
-| track_hold | lvt NMOS and PMOS transmission gates with 0.55-size dummies in antiphase, 0.75 pF MIM hold capacitors |
+| track_hold | lvt transmission gates (NMOS 60/0.35, PMOS 90/0.35) with dummies of 0.605 (NMOS) and 0.535 (PMOS) of the gate in antiphase, 0.75 pF MIM hold capacitors |
 | ladder | 16 res_high_po segments of 625 Ohm, 78 Ohm end resistors, 5-bit current DAC of 3.125 uA units at both ends, which carries the 50 uA ladder current from VDD at code 16 |
 | bias | mirrors of IBIAS, and a dVGS/R cell (K = 16, res_high_po source resistor of the preamp load's width) for the preamp tails |
-| preamp (21) | two lvt pairs W=63 L=0.5 on 7.2 kOhm res_high_po loads, a tail of about 59 uA for each pair |
-| folder_bank | four folders of five pairs (W=12 L=1) at 100 uA, 2.8 kOhm loads, graded ring of 1.06 and 0.88 kOhm |
-| comparator (22) | strong-arm latch, inverters, NAND SR latch |
-| clock_gen | comparator clock, RC delay for the switch closing, matched PHI and PHIB drivers |
+| static_chain | bias, ladder, the 21 preamps and the folder bank, one subcircuit used by the top and the block benches |
+| preamp (21) | two lvt pairs W=44 L=0.35 on 7.2 kOhm res_high_po loads, a tail of about 59 uA for each pair |
+| folder_bank | four folders of five pairs (W=12 L=1) at 100 uA, 2.74 kOhm loads (res_high_po 2.85 um wide), graded ring of 1.06 and 0.90 kOhm, drawn |
+| comparator (16 fine) | NMOS gain stage (W=6 L=0.75, 26 kOhm loads, gain about 5.8, 42 uA at tt) ahead of a strong-arm latch, inverters and a NAND SR latch |
+| coarse_comparator (6) | plain strong-arm latch, inverters and a NAND SR latch |
+| clock_gen | comparator clock, four long-channel inverters for the switch closing, matched PHI and PHIB drivers |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| VINP, VINN | analog in | 0.65 to 1.15 V each, 0.9 V common mode, driven from 50 Ohm or less |
+| VREFT, VREFB | analog in | 1.15 V and 0.65 V ladder ends |
+| IBIAS | analog in | 20 uA sourced into the pin |
+| CLK | digital in | 100 MS/s, high holds |
+| TRIM0..TRIM4 | digital in | full-scale trim, code 16 nominal |
+| FINE0..FINE15, COARSE0..COARSE5 | digital out | comparator latches, read by the back end |
+| CODE[5:0], OVER, UNDER, SCAN_OUT | digital out | back end (rtl/backend.sv), two cycles after the sampling edge |
 
 ## Timing
 
 | Figure | tt | Worst | Run |
 |---|---|---|---|
-| CLK rise to switches open (t_open_ps) | 219 ps | 272 ps at ss_hot | clock_gen bench |
-| comparator clock to switches closing (close_margin_ps) | 794 ps | 614 ps at ff_hot | clock_gen bench, row switch_close_margin |
-| comparator decision, 1 mV | 328 ps | 564 ps at ss_cold | comparator bench |
-| track time at 100 MS/s | 4.26 ns | 3.97 ns at ss_cold | clock_gen bench |
-| track time constant | 661 ps | 851 ps at ss_hot | track_hold bench, row hold_time_constant |
+| CLK rise to switches open (t_open_ps) | 241 ps | 299 ps at ss_hot | clock_gen bench |
+| comparator clock to switches closing (close_margin_ps) | 696 ps | 522 ps at ff, -40 C, 1.89 V | clock_gen bench, rows switch_close_margin and switch_close_margin_cold |
+| fine comparator decision, 1 mV | 305 ps | 434 ps at ss_cold | comparator bench |
+| coarse comparator decision, 1 mV | 328 ps | 565 ps at ss_cold | comparator bench |
+| track time at 100 MS/s | 4.38 ns | 4.22 ns at ss_hot | clock_gen bench |
+| track time constant, from the tail of a full-scale step | 305 ps | 418 ps at ss_hot | track_hold bench, row hold_time_constant |
 | latency | 2 cycles | | rtl/backend.sv |
+
+The held value follows the input about one track time constant late, so the effective
+sampling instant is about t_open_ps minus tau_ps from the rising CLK edge: about 0.06 ns
+before the edge at tt and 0.12 ns before it at ss_hot. This is an estimate from the two
+figures above, not a fit to a sampled sine. A bench that takes the ideal code at the edge
+itself carries this difference, about 0.06 LSB at the steepest point of the 4.81 MHz sine
+at tt.
 
 ## Performance
 
 | Figure | Value | Corners | Row |
 |---|---|---|---|
 | ramp code error, 64 code centres, 100 MS/s | 0 LSB, no missing code | tt, ss_hot, ss_cold, ff_hot | ramp_code_error, ramp_missing_codes |
+| the same ramp with fixed-seed mismatch | 0 LSB, no missing code in 3 of 3 samples | tt | ramp_mismatch_code_error, ramp_mismatch_missing_codes |
 | ramp code error at 125 MS/s | 0 LSB, no missing code | tt, ss_hot, ss_cold, ff_hot | ramp125 (stretch) |
+| full-scale steps, code centres 0.5 and 63.5 in turn | 0 LSB | tt, ss_hot, ss_cold, ff_hot | step_code_error |
 | 4.81 MHz sine, code against the ideal code of its sampling edge | at most 1 LSB over 32 samples | tt | sine_code_error |
-| power from VDD, ladder excluded | 9.02 mW | tt | power |
-| bandwidth, preamp input to comparator input | 117 MHz (ss_hot), 133 MHz (ss_cold) | slow corners | bandwidth |
-| preamp gain | 4.01 to 4.28 | every corner | preamp_gain_min, preamp_gain_max |
-| preamp tail margin at 1.71 V, -40 C | 51.8 mV at ss | every process | preamp_tail_margin |
-| zero-crossing offset, rms over 63 crossings, mean of 20 seeds | 0.112 LSB | tt | offset_sigma |
-| trimmed full-scale error | -0.09 to +0.21 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
-| trimmed full-scale error, 0.3 LSB offset at both ends | 0.03 LSB | tt | trimmed_full_scale_offset |
-| hold gain error | -0.04 to +0.12 % | every corner | hold_gain_error |
+| power from VDD, ladder excluded | 10.43 mW | tt | power |
+| bandwidth, preamp input to comparator input | 116.7 MHz (ss_hot), 132.4 MHz (ss_cold) | slow corners | bandwidth |
+| bandwidth, preamp input to the fine comparator's latch input | 110.9 MHz (ss_hot), 125.0 MHz (ss_cold) | slow corners | latch_bandwidth |
+| folder bank alone, preamp output to fine output | 234 MHz (ss_hot) to 382 MHz (ff_hot) | every corner | folder_bandwidth (`signoff/folder_bank.toml`) |
+| preamp gain | 3.92 to 4.21 | every corner | preamp_gain_min, preamp_gain_max |
+| preamp tail margin at 1.71 V, -40 C | 37.2 mV at ss | every process | preamp_tail_margin |
+| trimmed full-scale error | -0.32 to +0.37 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
+| trimmed full-scale error, 0.3 LSB offset at both ends | 0.06 LSB | tt | trimmed_full_scale_offset |
+| hold gain error | -0.20 to +0.20 % | every corner | hold_gain_error |
+| hold gain error at 1.89 V, -40 C | +0.60 % (ss), +0.85 % (ff), over the 0.3 % limit | ss_cold, ff_hot | hold_gain_error_cold_high_supply, in signoff/pending |
+| full-scale step, held error after one track phase | 0.16 LSB at ss_hot | every corner | hold_settling |
+
+### Offset
+
+Three offset figures are printed by the offset bench, each the mean over 20 fixed-seed
+mismatch samples at tt, before trim:
+
+| Figure | What it holds | Value | Row |
+|---|---|---|---|
+| crossing_rms_lsb | zero crossings of the 16 fine signals, without comparators, rms over the 63 crossings | 0.146 LSB | offset_sigma (at most 0.3) |
+| transition_rms_lsb | the converter's transitions: each crossing moved by the offset of the fine comparator on its signal, referred to the input through the signal's slope at the crossing, in the same sample | 0.157 LSB | transition_offset (at most 0.3) |
+| comparator_worst_rms_lsb | the 16 fine comparators' offsets referred to the input through the shallowest slope of any crossing | 0.067 LSB | comparator_input_offset (at most 0.1) |
+
+The comparator bench also prints the offset of one nominal comparator, found over a window
+of 5 sigma of each cell (plus or minus 17 mV for the fine cell, 66 mV for the coarse one).
 
 ![Ramp at tt](plots/ramp_tt.png)
 
@@ -64,13 +111,31 @@ rising edge and presents the code two cycles after the sampling edge.
 The plots are written by `make plots` (tools/plots.py) from the waveform tables of the
 run above: the ramp and sine at tt, and sample 1 of the offset bench's mismatch run.
 
+## Layout of the folder bank
+
+The folder bank is drawn by layout/folder_bank.py (`make layout`). Each pair sits in a
+cross-coupled quad with its tail split in two rows about the same centre, the P and N
+halves are mirrored, and the 8 loads and 32 ring resistors form one array with a shorted
+dummy at each end. Preamp outputs enter on metal 4 along the bottom edge in preamp order,
+and the fine outputs leave on metal 4 along the top edge in comparator order.
+
+| Figure | Value | Run |
+|---|---|---|
+| area | 14,003 um2 | `signoff run signoff/folder_bank.toml` (lvs) |
+| wiring capacitance, all nets | 896 fF | the same run (pex) |
+| DRC (KLayout and Magic), LVS | clean, match | the same run |
+
+![Folder bank layout](plots/folder_bank_layout.png)
+
+The plot is written by tools/layout_png.py from build/layout/folder_bank.gds.
+
 ## Trim procedure
 
 The full scale is trimmed once, at 27 C and 1.8 V, on the five TRIM pins. Code 16 is
 nominal, and each step moves the full scale by about 0.069 LSB (ladder bench,
 `signoff sim signoff/fold_adc.toml ladder --corner tt`, schematic: -1.11 LSB at code 0
-and +1.04 LSB at code 31). The
-two ends of the range move in opposite directions, so each end is searched on its own:
+and +1.04 LSB at code 31). The two ends of the range move in opposite directions, so each
+end is searched on its own:
 
 1. Force the ideal first transition, x = 1. Find the smallest trim code at which the
    code reads 1 (the comparator on s1 reads 1). If none does, take 31.
@@ -79,15 +144,17 @@ two ends of the range move in opposite directions, so each end is searched on it
 3. Set the trim to the mean of the two codes, rounded up.
 
 A binary search needs seven conversions at each end. On the tester the comparator
-states are read through the scan mode; the trim bench reads the latches directly. With
-the same offset at both ends the two searches balance, and the full-scale error stays
-at 0.03 LSB for an offset of 0.3 LSB (trim_offset bench, tt).
+states are read through the scan mode; the trim bench reads the latches directly. The
+search took code 20 at tt, 17 at ss_hot and 23 at ff_hot in the run above. With the same
+offset at both ends the two searches balance, and the full-scale error stays at 0.06 LSB
+for an offset of 0.3 LSB (trim_offset bench, tt).
 
 ## Not yet covered
 
-- The folder bank is not drawn, so every figure is from the schematic.
+- The hold gain error is over its 0.3 % limit at 1.89 V and -40 C (doc/notes/track-hold-gain-cold.md).
 - The real-number model, the scan bench, the back end's cocotb bench and reset run, and
   the OpenROAD flow are not built. Their rows stand in signoff/pending.
-- The ladder and folder_bank block benches hold no row and are not run by
-  `signoff run`; their figures were taken while the blocks were designed.
+- The ladder bench holds no row and is not run by `signoff run`; its figures were taken
+  while the block was designed and at the crossed corners (doc/notes/crossed-corners.md).
 - Noise is not simulated.
+- Only the folder bank is drawn.
