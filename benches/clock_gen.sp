@@ -12,16 +12,14 @@ vclk clk_src 0 pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 20n {
 rclk clk_src clk 50
 xclock vdd vss clk phi phib clkcmp clock_gen
 
-* TRACK AND HOLD WITH PREAMP INPUTS
+* TRACK AND HOLD
+* Its switch gates load PHI and PHIB. Their channel charge follows the input, not the load
+* on the hold nodes, so the preamps are left out here; the track_hold bench has them.
 vinp inp_src 0 0.9
 vinn inn_src 0 0.9
 rinp inp_src inp 50
 rinn inn_src inn 50
 xth vdd vss inp inn phi phib outp outn track_hold
-vdrain pre_drain 0 {vdd - 0.41}
-vtail pre_tail 0 0.3
-xprep pre_drain outp pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=63 l=0.35 nf=6 m=21 ad=8.82 as=11.97 pd=64.68 ps=86.28   $ the preamp input device
-xpren pre_drain outn pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=63 l=0.35 nf=6 m=21 ad=8.82 as=11.97 pd=64.68 ps=86.28
 cw_outp outp vss 50f   $ 500 um along the preamp row
 cw_outn outn vss 50f
 cw_phi phi vss 30f    $ 300 um to the switches
