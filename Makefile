@@ -7,13 +7,13 @@ VVP     := build/rtl/backend_cosim.vvp
 
 GDS     := build/layout/folder_bank.gds
 
-.PHONY: all typical layout test unit rtl-test py-test signoff-run results plots crossed clean
+.PHONY: all typical layout test unit rtl-test py-test signoff-run results plots crossed records clean
 
 # TYPICAL CONVERSION
 all: typical
 
-# The ramp bench also feeds model_agreement, whose model is not built yet, so sim exits
-# non-zero; the table says which rows are met. make test is the gate.
+# The ramp bench also runs the model on the same ramp (model_agreement). A missed row
+# makes sim exit non-zero, and the table says which; make test is the gate.
 typical: $(VVP) $(GDS)
 	-$(SIGNOFF) sim signoff/fold_adc.toml ramp sine --corner tt --samples 0 -j 2 --out build/signoff/typical
 	@cat build/signoff/typical/spec/table.md
@@ -72,6 +72,14 @@ crossed: $(VVP) $(GDS)
 	  | tee build/crossed/fold_adc.log
 	-$(SIGNOFF) sim benches/crossed/folder_bank.toml folder_bank --corner $(CROSSED) -j 5 \
 	  --out build/crossed/folder_bank | tee build/crossed/folder_bank.log
+
+# MODEL RECORDS
+# Linearity and SNDR against input frequency from the model at tt and the slow corners,
+# outside CI; the page and plots are committed with this command.
+records: $(VVP) $(GDS)
+	$(SIGNOFF) sim benches/records/fold_adc.toml records --corner tt,ss_hot,ss_cold -j 3 \
+	  --out build/records
+	$(PYTHON) tools/model_records.py build/records/spec/records doc/model-records.md doc/plots
 
 clean:
 	rm -rf build

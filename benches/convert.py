@@ -1,12 +1,11 @@
-import math
 import os
 import re
 import resource
-import subprocess
 import sys
 
 import codes
-from spice_session import SpiceError, signoff_environment
+import model
+from spice_session import SpiceError, run_batch, signoff_environment
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BACKEND = os.path.join(ROOT, "build", "rtl", "backend_cosim.vvp")
@@ -75,6 +74,8 @@ def deck(name, header, netlist):
 .include {os.path.join(ROOT, "spice", "fold_adc.spice")}
 .param period={period:.4g}
 {harness}
+vtest_mode test_mode 0 0
+vstrobe strobe 0 0
 {source}
 .options klu
 .tran 20p {stop:.4g} 0 500p
@@ -97,7 +98,7 @@ def main(argv):
     name = argv[0]
     bench = BENCHES[name]
     try:
-        header, netlist, folder, vdd, _ = signoff_environment()
+        header, netlist, folder, vdd, temperature = signoff_environment()
     except SpiceError as error:
         print(f"convert.py: {error}", file=sys.stderr)
         return 2
@@ -105,20 +106,10 @@ def main(argv):
         print(f"convert.py: {BACKEND} is missing; run make first", file=sys.stderr)
         return 2
 
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck(name, header, netlist))
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
-    with open(os.path.join(folder, "run.log")) as log:
-        text = log.read()
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
-        print(f"convert.py: ngspice failed (exit {result.returncode}); see {folder}/run.log",
-              file=sys.stderr)
+    try:
+        text = run_batch(folder, deck(name, header, netlist))
+    except SpiceError as error:
+        print(f"convert.py: {error}", file=sys.stderr)
         return 1
 
     try:
@@ -136,9 +127,31 @@ def main(argv):
     except codes.MeasurementError as error:
         print(f"convert.py: {error}", file=sys.stderr)
         return 1
-    figures["cpu_seconds"] = round(cpu, 1)
+    # MODEL ON THE SAME RAMP
+    # At the typical corner with nominal devices, from block runs of this bench's own.
+    if name == "ramp" and os.environ.get("SIGNOFF_CORNER") == "tt" and not mismatched(header):
+        try:
+            figures["model_difference_lsb"] = model_difference(os.path.join(folder, "model"), header,
+                                                               netlist, temperature, pairs)
+        except (codes.MeasurementError, OSError) as error:
+            print(f"convert.py: {error}", file=sys.stderr)
+            return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_seconds"] = round(usage.ru_utime + usage.ru_stime, 1)
     codes.print_figures(figures)
     return 0
+
+
+def mismatched(header):
+    with open(header) as handle:
+        return re.search(r"^\.param MC_MM_SWITCH=1", handle.read(), re.M) is not None
+
+
+def model_difference(folder, header, netlist, temperature, pairs):
+    blocks = model.block_runs(os.path.join(folder, "blocks"), header, netlist)
+    parameters = model.corner_parameters(folder, header, netlist, temperature, blocks)
+    rows = model.run_model(os.path.join(folder, "ramp"), parameters, "ramp", len(pairs), step_ns=0.25)
+    return model.largest_difference(pairs, rows)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
-* Converter harness shared by the ramp and sine benches. The including deck sets
-* .param period and drives the nodes vinp_src and vinn_src.
+* Converter harness shared by the conversion and scan benches. The including deck sets
+* .param period and drives the nodes vinp_src, vinn_src, test_mode and strobe.
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -57,8 +57,7 @@ cw_coarse5 coarse5 0 10f
 
 * Reset is released between the first and second rising edges of CLK.
 vreset reset 0 pwl(0 0 {period} 0 {period+100p} {vdd})
-vlow logic_low 0 0
-abridge_in [clk reset logic_low logic_low coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
+abridge_in [clk reset test_mode strobe coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0]
 + [d_clk d_reset d_test d_strobe d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0
 + d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0]
@@ -69,7 +68,7 @@ aback_end [d_clk d_reset d_test d_strobe d_coarse5 d_coarse4 d_coarse3 d_coarse2
 + [d_scan d_under d_over d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + back_end
 .model back_end d_cosim simulation="ivlng" sim_args=["BACKEND_VVP"]
-abridge_out [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_over d_under]
-+ [code5 code4 code3 code2 code1 code0 over under]
+abridge_out [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_over d_under d_scan]
++ [code5 code4 code3 code2 code1 code0 over under scan_out]
 + logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)

@@ -8,6 +8,7 @@ from spice_session import SpiceError, signoff_environment, start
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIGNALS = crossings.SIGNALS
+PREAMPS = 17
 WINDOW = 0.025           # V each side of zero in which every comparator must flip
 STEPS = 8                # bisection steps, 0.2 mV
 SOURCE_OHMS = 1500       # about the ring's output resistance
@@ -36,7 +37,7 @@ vclk clk_src 0 pulse(0 {vdd} 1 100p 100p 4.9n 10n)
 rclk clk_src clkcmp 50
 cw_clkcmp clkcmp 0 50f
 @COMPARATORS@
-.save v(d) @SIGNALS@ @OUTPUTS@
+.save v(d) @SIGNALS@ @OUTPUTS@ @PREAMPS@
 .options klu
 """
 
@@ -56,8 +57,17 @@ def deck(header, netlist):
     signals = " ".join(f"v(s{signal}p) v(s{signal}n)" for signal in range(SIGNALS))
     outputs = " ".join(f"v(cout{signal})" for signal in range(SIGNALS))
     text = DECK.replace("@COMPARATORS@", comparator_lines()).replace("@SIGNALS@", signals)
-    text = text.replace("@OUTPUTS@", outputs).replace("@HEADER@", header).replace("@NETLIST@", netlist)
+    preamps = " ".join(f"v(p{k}p) v(p{k}n) v(xchain.tap{k})" for k in range(PREAMPS))
+    text = text.replace("@OUTPUTS@", outputs).replace("@PREAMPS@", preamps).replace("@HEADER@", header).replace("@NETLIST@", netlist)
     return text.replace("@ROOT@", ROOT) + ".end\n"
+
+
+def write_columns(path, table):
+    names = list(table)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        handle.writelines(" ".join(f"{table[name][row]:.6e}" for name in names) + "\n"
+                          for row in range(len(table["v(d)"])))
 
 
 def thresholds(decide, count=SIGNALS, window=WINDOW, steps=STEPS):
@@ -109,11 +119,13 @@ def main():
             table[f"s{signal}"] = [p - m for p, m in zip(plus, minus)]
             common += [(p + m) / 2 for p, m in zip(plus, minus)]
         found = crossings.crossing_list(table)
-        with open(os.path.join(folder, "fine_signals.txt"), "w") as handle:
-            names = list(table)
-            handle.write(" ".join(names) + "\n")
-            handle.writelines(" ".join(f"{table[name][row]:.6e}" for name in names) + "\n"
-                              for row in range(len(table["v(d)"])))
+        preamps = {"v(d)": table["v(d)"]}
+        for k in range(PREAMPS):
+            plus, minus = session.vector(f"v(p{k}p)"), session.vector(f"v(p{k}n)")
+            preamps[f"p{k}"] = [p - m for p, m in zip(plus, minus)]
+            preamps[f"tap{k}"] = session.vector(f"v(xchain.tap{k})")
+        write_columns(os.path.join(folder, "preamps.txt"), preamps)
+        write_columns(os.path.join(folder, "fine_signals.txt"), table)
         with open(os.path.join(folder, "crossings.txt"), "w") as handle:
             handle.write("signal ideal error_lsb slope_v_per_lsb\n")
             handle.writelines(f"{s} {i} {e:.6f} {k:.6e}\n" for s, i, e, k in found)

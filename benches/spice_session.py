@@ -1,6 +1,8 @@
 import ctypes
 import ctypes.util
 import os
+import re
+import subprocess
 
 ERROR_WORDS = ("error", "fatal", "could not find", "unknown subckt", "singular matrix")
 
@@ -94,3 +96,18 @@ def start(folder, deck):
         session.command(f"set {setting}")
     session.command(f"source {path}")
     return session
+
+
+def run_batch(folder, deck):
+    """ngspice in batch mode on a deck written to run.sp in the folder; returns the log."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
+        raise SpiceError(f"ngspice failed (exit {result.returncode}); see {folder}/run.log")
+    return text

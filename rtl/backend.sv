@@ -15,16 +15,21 @@ module backend (
 );
 
   // COMPARATOR REGISTERS
+  // primed marks registers that hold a conversion. The cleared ones decode as an input
+  // below the range, so the flags wait for it.
   logic [15:0] fine_q;
   logic [5:0]  coarse_q;
+  logic        primed;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       fine_q   <= '0;
       coarse_q <= '0;
+      primed   <= 1'b0;
     end else begin
       fine_q   <= fine;
       coarse_q <= coarse;
+      primed   <= 1'b1;
     end
   end
 
@@ -73,8 +78,8 @@ module backend (
       under <= 1'b0;
     end else begin
       code  <= value < 0 ? 6'd0 : value > 63 ? 6'd63 : value[5:0];
-      under <= value < 0 && !therm[0];
-      over  <= value > 63 && therm[0];
+      under <= primed && value < 0 && !therm[0];
+      over  <= primed && value > 63 && therm[0];
     end
   end
 

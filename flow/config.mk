@@ -1,0 +1,29 @@
+FLOW_INPUTS := $(abspath $(dir $(DESIGN_CONFIG)))
+PROJECT_ROOT := $(abspath $(FLOW_INPUTS)/..)
+CELL_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = backend
+export DESIGN_NICKNAME = backend
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/backend.sv
+export SDC_FILE = $(FLOW_INPUTS)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.55
+
+# REPAIR
+# The flow times without the 5 % derate of the final check, so setup is repaired
+# to 0.5 ns, about 5 % of the longest path at the slow corner.
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.5
+export TNS_END_PERCENT = 100

@@ -90,7 +90,14 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | `make results` | Rewrites the table above from the last `signoff run`. |
 | `make layout` | Draws the folder bank into build/layout/folder_bank.gds. |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of benches/crossed/corners.toml, outside CI. |
-| `make plots` | Redraws the plots of the datasheet from the last `signoff run` (needs matplotlib). |
+| `make records` | Runs the model's long records outside CI (linearity from a 1/64 LSB ramp, SNDR up to 50 MHz at tt, ss_hot and ss_cold) and rewrites doc/model-records.md and its plots. |
+| `make plots` | Redraws the plots of the datasheet from the last `signoff run`. |
+
+The tools are ngspice 45 with its shared library, Icarus Verilog, Yosys, the
+OpenROAD flow scripts in $FLOW_HOME, Magic, Netgen, KLayout with its Python module in
+$PYTHON_EXE, and the sky130A PDK in $PDK_ROOT. The Python packages are pytest, NumPy and
+cocotb 2.1.0, which .ci/run installs from PyPI, and matplotlib for `make plots` and
+`make records`.
 
 The sign-off command `signoff` is a tool this project needs. It is installed on the
 machine and is not part of this repository. Its last line is the verdict, and only
@@ -117,7 +124,9 @@ signoff/pending with its reason.
 | spice/ | one subcircuit a block, the static chain and the analog top fold_adc |
 | layout/ | the klayout.db script that draws the folder bank |
 | rtl/ | back end and its d_cosim wrapper |
+| model/ | real-number model of the analog part, and the model of the whole converter with the back end |
+| flow/ | the back end through the OpenROAD flow on sky130_fd_sc_hd |
 | benches/ | ngspice decks and the scripts that run and measure them |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit bench of the back end, tests of the measurement scripts, planted faults |
+| tests/ | unit bench, cocotb bench and reset bench of the back end, tests of the measurement scripts, planted faults |
 | doc/ | datasheet, design review, design notes |

@@ -2,15 +2,18 @@
 
 fold_adc converts a differential input of 1.0 V peak-to-peak about 0.9 V into a 6-bit
 code at 100 MS/s. It is a folding and interpolating converter on SKY130 at 1.71 to
-1.89 V and -40 to 85 C, and it draws 10.4 mW at tt.
+1.89 V and -40 to 85 C, made of a hand-drawn analog core and a synthesised back end. It
+draws 10.4 mW from VDD in its analog part at tt, and the back end about 0.6 mW more.
 
 Every figure below comes from `signoff run signoff/fold_adc.toml` (or
 `signoff/folder_bank.toml` where named) in the CI run of the commit that carries this
 page, unless another run is named. The folder bank is drawn by layout/folder_bank.py and
 extracted by Magic with capacitance only, and that netlist replaces its schematic in every
 bench. All other blocks are simulated from their schematics with estimated wire loads, so
-the figures are "schematic, folder bank extracted". The run's report labels them
-"schematic" because the other blocks are.
+the transistor figures are "schematic, folder bank extracted". The run's report labels
+them "schematic" because the other blocks are. Figures marked "model" come from the
+real-number model (model/), whose parameters come from block simulations at the same
+corner.
 
 ## Operation
 
@@ -43,10 +46,16 @@ after the sampling edge.
 | VINP, VINN | analog in | 0.65 to 1.15 V each, 0.9 V common mode, driven from 50 Ohm or less |
 | VREFT, VREFB | analog in | 1.15 V and 0.65 V ladder ends |
 | IBIAS | analog in | 20 uA sourced into the pin |
-| CLK | digital in | 100 MS/s, high holds |
+| CLK | digital in | 100 MS/s, high holds; also the back end's clock |
 | TRIM0..TRIM4 | digital in | full-scale trim, code 16 nominal |
-| FINE0..FINE15, COARSE0..COARSE5 | digital out | comparator latches, read by the back end |
-| CODE[5:0], OVER, UNDER, SCAN_OUT | digital out | back end (rtl/backend.sv), two cycles after the sampling edge |
+| RST_N | digital in | synchronous reset of the back end, active low |
+| TEST_MODE, STROBE | digital in | scan readout of the comparator states |
+| CODE[5:0] | digital out | output code, two cycles after the sampling edge |
+| UNDER, OVER | digital out | input below x = 0 or above x = 64, with CODE at 0 or 63 |
+| SCAN_OUT | digital out | serial comparator states in test mode |
+
+The analog top (spice/fold_adc.spice) brings out the 22 comparator latches FINE0..FINE15
+and COARSE0..COARSE5, which the back end (rtl/backend.sv) registers.
 
 ## Timing
 
@@ -60,12 +69,25 @@ after the sampling edge.
 | track time constant, from the tail of a full-scale step | 305 ps | 418 ps at ss_hot | track_hold bench, row hold_time_constant |
 | latency | 2 cycles | | rtl/backend.sv |
 
+```
+              edge n                        edge n+1                      edge n+2
+CLK           /‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________
+              ^ sample n     ^ decide n     ^ register n                  ^ CODE = n
+FINE/COARSE   ====== n-1 =====X============= n =============X============ n+1 ============X==== n+2 ====
+CODE[5:0]     X============ n-2 =============X============ n-1 ============X============ n =============
+```
+
+Sample n is taken at rising edge n. The comparators decide it at the falling edge that
+follows, the back end registers their states at edge n+1, and CODE carries its code from
+edge n+2 (two cycles of latency). After RST_N is released, the first edge gives code 0
+with both flags low, and the code of the first real sample follows two edges later.
+
 The held value follows the input about one track time constant late, so the effective
 sampling instant is about t_open_ps minus tau_ps from the rising CLK edge: about 0.06 ns
 before the edge at tt and 0.12 ns before it at ss_hot. This is an estimate from the two
-figures above, not a fit to a sampled sine. A bench that takes the ideal code at the edge
-itself carries this difference, about 0.06 LSB at the steepest point of the 4.81 MHz sine
-at tt.
+figures above, not a fit to a sampled sine; the model holds the same two figures. A bench
+that takes the ideal code at the edge itself carries this difference, about 0.06 LSB at
+the steepest point of the 4.81 MHz sine at tt.
 
 ## Performance
 
@@ -111,6 +133,92 @@ of 5 sigma of each cell (plus or minus 17 mV for the fine cell, 66 mV for the co
 The plots are written by `make plots` (tools/plots.py) from the waveform tables of the
 run above: the ramp and sine at tt, and sample 1 of the offset bench's mismatch run.
 
+## Model
+
+model/fold_adc_analog.sv holds the analog part as equations: first-order tracking with the
+track-and-hold's time constant, switches that open t_open_ps after the rising edge, the
+hold gain error, kT/C of both 0.75 pF hold capacitors and the chain's noise at the
+sampling edge; 17 preamps with their gain, swing, ladder error and offset; four folders
+and the ring, with each fine-signal crossing moved onto the crossing that the transistors
+give; the chain as one first-order lag on its bandwidth to the latch input; and the
+comparators with their offsets. model/fold_adc_model.sv adds the back end's own RTL.
+
+The model bench (benches/model.py) simulates the blocks at the corner through the run's
+netlist: the track_hold, clock_gen and bandwidth decks, a .noise run of the preamps and
+folder bank, and the offset bench's static chain ramp. The chain ramp runs twice, once
+with nominal devices and once with mismatch on and the fixed seed 11 in a header of its
+own, so the gated SNDR carries one mismatch draw of the transitions (crossings and fine
+comparator offsets, 0.19 LSB rms at tt). No file passes between benches.
+
+| Figure | tt | ss_hot | ss_cold | Row |
+|---|---|---|---|---|
+| SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 35.2 dB | 35.5 dB | 35.2 dB | model_sndr (at least 34 dB, slow corners), model_sndr_stretch (36 dB, missed) |
+| ENOB, the same | 5.56 | 5.60 | 5.56 | |
+| SNDR with nominal devices | 37.3 dB | 37.0 dB | | for information |
+| chain noise, input referred, an estimate from .noise | 0.015 LSB rms | 0.015 LSB rms | | |
+| kT/C of the hold capacitors | 0.007 LSB rms at 27 C | | | |
+
+The ramp bench runs the model on its own 64-step ramp at tt, with parameters from its
+own block runs, and prints model_difference_lsb, the largest difference between the
+model's and the transistors' codes (row model_agreement, at most 1 LSB).
+
+Noise is an estimate: ngspice's devices are silent in transient and it has no periodic
+noise analysis, so the model adds a Gaussian sample at each sampling edge with the rms of
+the chain's .noise (integrated to 20 GHz at the comparator input and referred to the
+input through the low-frequency gain) and of kT/C.
+
+### Long records
+
+`make records` runs the model at tt, ss_hot and ss_cold outside CI, on the same mismatch
+draw, and writes doc/model-records.md. SNDR stays within 0.1 dB of its 4.81 MHz figure up
+to 50 MHz at every corner run, and the largest INL is 0.48 LSB and the largest DNL 0.31 LSB
+(tt, 1/64 LSB ramp).
+
+![Model SNDR against input frequency](plots/model_sndr.png)
+
+![Model DNL and INL at tt](plots/model_linearity.png)
+
+## Power
+
+| Part | Figure | Run |
+|---|---|---|
+| analog, from VDD with the ladder current excluded | 10.43 mW at tt | sine bench, row power (schematic, folder bank extracted) |
+| back end | 0.61 mW at the fast corner, 0.42 mW at the slow one | flow bench, report_power with the flow's default activity, an estimate |
+
+## Back end
+
+rtl/backend.sv goes through the stock OpenROAD flow on sky130_fd_sc_hd at 10 ns
+(`python3 flow/run_flow.py`, flow bench). The routed design is timed one corner at a time
+with a derate of 0.95 early and 1.05 late, and the I/O budget is in flow/constraint.sdc
+(doc/notes/backend-flow.md).
+
+| Figure | Value | Row |
+|---|---|---|
+| routing violations | 0 | flow_violations |
+| worst slack, slow corner (ss, 100 C, 1.60 V) | 0.35 ns (setup) | flow_slack_slow |
+| worst slack, fast corner (ff, -40 C, 1.95 V) | 0.23 ns (hold) | flow_slack_fast |
+| standard cells | 370, 3114 um2 with taps | |
+| cocotb bench against the model (tests/cocotb) | 0 failures in 6 tests, 4375 checks | backend_bench |
+| outputs unknown after reset (Icarus) | 0 of 315 | backend_reset |
+
+## Scan readout
+
+With TEST_MODE high, STROBE high at a rising edge n loads the 22 comparator states of the
+sample taken at edge n-2 (the one whose code CODE carries from edge n). Each later rising
+edge shifts them out on SCAN_OUT, FINE0 first:
+
+| Edge | SCAN_OUT after the edge |
+|---|---|
+| n + k, k = 0 to 15 | FINEk |
+| n + 16 + k, k = 0 to 5 | COARSEk |
+| n + 22 and later | 0 |
+
+STROBE must be low at edges n+1 to n+21, or the register reloads, and TEST_MODE low holds
+the register. The converter keeps converting in test mode, and CODE is unaffected. The
+scan bench runs the whole converter in test mode at tt with DC inputs at x = 1, 63 and
+32.5, one strobe and 22 shifts each (72.5 cycles), and compares the shifted bits with the
+transistor latches of the captured sample: 0 of 66 bits differ (row scan_readout).
+
 ## Layout of the folder bank
 
 The folder bank is drawn by layout/folder_bank.py (`make layout`). Each pair sits in a
@@ -144,17 +252,22 @@ end is searched on its own:
 3. Set the trim to the mean of the two codes, rounded up.
 
 A binary search needs seven conversions at each end. On the tester the comparator
-states are read through the scan mode; the trim bench reads the latches directly. The
+states are read through the scan mode, one strobe and 22 shift clocks a conversion: the
+comparator on s1 is scan bit 1 (FINE1) and the one on s15 scan bit 15 (FINE15). The scan
+bench shows the scan bits equal to the latches at both trim points; the trim bench reads
+the latches directly. The
 search took code 20 at tt, 17 at ss_hot and 23 at ff_hot in the run above. With the same
 offset at both ends the two searches balance, and the full-scale error stays at 0.06 LSB
 for an offset of 0.3 LSB (trim_offset bench, tt).
 
 ## Not yet covered
 
-- The hold gain error is over its 0.3 % limit at 1.89 V and -40 C (doc/notes/track-hold-gain-cold.md).
-- The real-number model, the scan bench, the back end's cocotb bench and reset run, and
-  the OpenROAD flow are not built. Their rows stand in signoff/pending.
+- The hold gain error is over its 0.3 % limit at 1.89 V and -40 C
+  (doc/notes/track-hold-gain-cold.md), and the model's SNDR misses the 36 dB stretch row.
+  Both stand in signoff/pending with their figures.
 - The ladder bench holds no row and is not run by `signoff run`; its figures were taken
   while the block was designed and at the crossed corners (doc/notes/crossed-corners.md).
-- Noise is not simulated.
-- Only the folder bank is drawn.
+- Noise enters only the model, as an estimate. The transistor benches are noiseless.
+- Only the folder bank is drawn. The other analog blocks and the floorplan of the whole
+  IP are schematics with estimated wire loads, and the back end's layout is the flow's.
+- No Monte Carlo of the trim DAC was run.
