@@ -26,16 +26,25 @@ thermometer code with bubble correction and aligns it with the coarse comparator
 
 ## Results
 
-The folder bank is drawn (layout/folder_bank.py) and its extraction, capacitance only,
-replaces its schematic in every bench; the other blocks are simulated from their
-schematics with estimated wire loads. The Netlist column gives what the sign-off report
-says, "schematic", because those other blocks are schematics. The drawn folder bank has a
-configuration of its own, signoff/folder_bank.toml, which passes DRC, LVS and its row
-folder_bandwidth at every corner (234 MHz at ss_hot, 14,003 um2). The model, scan, logic
-and flow rows are not built, and one row of the project's own is missed at 1.89 V and
--40 C (signoff/pending lists them). The table is written by `make results`
-(tools/results_table.py) from the run's spec/values.csv. The datasheet (doc/datasheet.md)
-has the plots, the layout and the trim procedure, doc/design_review.rst the reviews, and
+Every row of the specification prints a value in CI. The folder bank is drawn
+(layout/folder_bank.py) and its extraction, capacitance only, replaces its schematic in
+every bench; the other blocks are simulated from their schematics with estimated wire
+loads. The Netlist column gives what the sign-off report says: "schematic" for the
+transistor rows, because those other blocks are schematics, and for the model rows, whose
+parameters come from block simulations of the same netlists; "configured" for the back
+end's rows, which run its RTL in Icarus and its routed layout from the OpenROAD flow. The
+drawn folder bank has a configuration of its own, signoff/folder_bank.toml, which passes
+DRC, LVS and its row folder_bandwidth at every corner (234 MHz at ss_hot, 14,003 um2).
+
+Two figures are missed and stand in signoff/pending: the hold gain error at 1.89 V and
+-40 C (a row of the project's own, after three recorded attempts), and the model's SNDR
+against the 36 dB stretch row (35.2 to 35.5 dB, which meets the 34 dB binding row). The
+four planted faults (two in circuits, one in the layout, one in the logic) are caught.
+The table is written by `make results` (tools/results_table.py) from the run's
+spec/values.csv, here the CI run of `.ci/run` on a clean clone with an empty HOME, which
+took 51 minutes on 8 cores, over the 30-minute aim. The datasheet (doc/datasheet.md)
+has the plots, the layout, the timing, the scan protocol and the trim procedure,
+doc/model-records.md the model's long records, doc/design_review.rst the reviews, and
 doc/notes/crossed-corners.md the runs at corners beyond the four locked ones.
 
 <!-- results begin: written by tools/results_table.py -->
@@ -55,15 +64,15 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | preamp_tail_margin | at least 0 mV | 37.21 | ss_hot temp=-40 vdd=1.71 | schematic | met |
 | offset_sigma | at most 0.3 LSB | 0.1457 | tt, mean of 20 samples | schematic | met |
 | trimmed_full_scale | -0.5 to 0.5 LSB | 0.367 | ff_hot temp=85 vdd=1.71 | schematic | met |
-| model_sndr | at least 34 dB | | | | not run (signoff/pending) |
-| model_sndr_stretch (stretch) | at least 36 dB | | | | not run (signoff/pending) |
-| model_agreement | at most 1 LSB | | | | not run (signoff/pending) |
-| scan_readout | at most 0 bits | | | | not run (signoff/pending) |
-| backend_bench | at most 0 tests | | | | not run (signoff/pending) |
-| backend_reset | at most 0 outputs | | | | not run (signoff/pending) |
-| flow_violations | at most 0 violations | | | | not run (signoff/pending) |
-| flow_slack_slow | at least 0 ns | | | | not run (signoff/pending) |
-| flow_slack_fast | at least 0 ns | | | | not run (signoff/pending) |
+| model_sndr | at least 34 dB | 35.21 | ss_cold | schematic | met |
+| model_sndr_stretch (stretch) | at least 36 dB | 35.19 | ff_hot | schematic | missed |
+| model_agreement | at most 1 LSB | 0 | tt | schematic | met |
+| scan_readout | at most 0 bits | 0 | tt | schematic | met |
+| backend_bench | at most 0 tests | 0 | tt | configured | met |
+| backend_reset | at most 0 outputs | 0 | tt | configured | met |
+| flow_violations | at most 0 violations | 0 | tt | configured | met |
+| flow_slack_slow | at least 0 ns | 0.3505 | tt | configured | met |
+| flow_slack_fast | at least 0 ns | 0.2306 | tt | configured | met |
 | step_code_error | at most 0 LSB | 0 | tt | schematic | met |
 | ramp_mismatch_code_error | at most 1 LSB | 0 | tt sample 1 | schematic | met |
 | ramp_mismatch_missing_codes | at most 0 codes | 0 | tt sample 1 | schematic | met |
@@ -78,15 +87,15 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | comparator_metastable_fine | at least 1 | 1 | tt | schematic | met |
 | comparator_metastable_coarse | at least 1 | 1 | tt | schematic | met |
 | switch_close_margin | at least 500 ps | 605.8 | ff_hot | schematic | met |
-| switch_close_margin_cold | at least 500 ps | 522.5 | ff_hot temp=-40 | schematic | met |
+| switch_close_margin_cold | at least 500 ps | 522.8 | ff_hot temp=-40 | schematic | met |
 <!-- results end -->
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the back end for the simulator and runs the typical conversion (ramp and sine at tt), then prints its table. |
-| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It takes about 40 minutes on 8 cores. |
+| `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It takes about 15 minutes. |
+| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It takes about 51 minutes on 8 cores (336 CPU-minutes). |
 | `make results` | Rewrites the table above from the last `signoff run`. |
 | `make layout` | Draws the folder bank into build/layout/folder_bank.gds. |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of benches/crossed/corners.toml, outside CI. |

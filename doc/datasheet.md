@@ -62,7 +62,7 @@ and COARSE0..COARSE5, which the back end (rtl/backend.sv) registers.
 | Figure | tt | Worst | Run |
 |---|---|---|---|
 | CLK rise to switches open (t_open_ps) | 241 ps | 299 ps at ss_hot | clock_gen bench |
-| comparator clock to switches closing (close_margin_ps) | 696 ps | 522 ps at ff, -40 C, 1.89 V | clock_gen bench, rows switch_close_margin and switch_close_margin_cold |
+| comparator clock to switches closing (close_margin_ps) | 696 ps | 523 ps at ff, -40 C, 1.89 V | clock_gen bench, rows switch_close_margin and switch_close_margin_cold |
 | fine comparator decision, 1 mV | 305 ps | 434 ps at ss_cold | comparator bench |
 | coarse comparator decision, 1 mV | 328 ps | 565 ps at ss_cold | comparator bench |
 | track time at 100 MS/s | 4.38 ns | 4.22 ns at ss_hot | clock_gen bench |
@@ -138,7 +138,8 @@ run above: the ramp and sine at tt, and sample 1 of the offset bench's mismatch 
 model/fold_adc_analog.sv holds the analog part as equations: first-order tracking with the
 track-and-hold's time constant, switches that open t_open_ps after the rising edge, the
 hold gain error, kT/C of both 0.75 pF hold capacitors and the chain's noise at the
-sampling edge; 17 preamps with their gain, swing, ladder error and offset; four folders
+sampling edge; the 17 preamps that feed the folders, with their gain, swing, ladder error
+and offset (the four dummies carry no crossing); four folders
 and the ring, with each fine-signal crossing moved onto the crossing that the transistors
 give; the chain as one first-order lag on its bandwidth to the latch input; and the
 comparators with their offsets. model/fold_adc_model.sv adds the back end's own RTL.
@@ -150,17 +151,22 @@ with nominal devices and once with mismatch on and the fixed seed 11 in a header
 own, so the gated SNDR carries one mismatch draw of the transitions (crossings and fine
 comparator offsets, 0.19 LSB rms at tt). No file passes between benches.
 
-| Figure | tt | ss_hot | ss_cold | Row |
-|---|---|---|---|---|
-| SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 35.2 dB | 35.5 dB | 35.2 dB | model_sndr (at least 34 dB, slow corners), model_sndr_stretch (36 dB, missed) |
-| ENOB, the same | 5.56 | 5.60 | 5.56 | |
-| SNDR with nominal devices | 37.3 dB | 37.0 dB | | for information |
-| chain noise, input referred, an estimate from .noise | 0.015 LSB rms | 0.015 LSB rms | | |
-| kT/C of the hold capacitors | 0.007 LSB rms at 27 C | | | |
+| Figure | tt | ss_hot | ss_cold | ff_hot | Row |
+|---|---|---|---|---|---|
+| SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 35.25 dB | 35.46 dB | 35.21 dB | 35.19 dB | model_sndr (at least 34 dB at the slow corners), model_sndr_stretch (36 dB, missed) |
+| ENOB, the same | 5.56 | 5.60 | 5.56 | 5.55 | |
+| SNDR with nominal devices | 37.29 dB | 36.97 dB | 37.21 dB | 37.32 dB | for information |
+| chain noise, input referred, an estimate from .noise | 0.015 LSB | 0.015 LSB | 0.012 LSB | 0.018 LSB | |
+| chain bandwidth to the latch input, the model's lag | 140 MHz | 111 MHz | 125 MHz | 161 MHz | |
+
+kT/C of the two 0.75 pF hold capacitors adds 0.007 LSB rms at 27 C. An ideal 6-bit
+quantiser gives 37.3 dB at -0.5 dBFS, so with nominal devices the model loses almost
+nothing, and the mismatch draw (transitions 0.19 LSB rms at tt) costs about 2 dB.
 
 The ramp bench runs the model on its own 64-step ramp at tt, with parameters from its
 own block runs, and prints model_difference_lsb, the largest difference between the
-model's and the transistors' codes (row model_agreement, at most 1 LSB).
+model's and the transistors' codes: 0 LSB in the CI run (row model_agreement, at most
+1 LSB).
 
 Noise is an estimate: ngspice's devices are silent in transient and it has no periodic
 noise analysis, so the model adds a Gaussian sample at each sampling edge with the rms of
