@@ -42,7 +42,7 @@ against the 36 dB stretch row (35.2 to 35.5 dB, which meets the 34 dB binding ro
 four planted faults (two in circuits, one in the layout, one in the logic) are caught.
 The table is written by `make results` (tools/results_table.py) from the run's
 spec/values.csv, here the CI run of `.ci/run` on a clean clone with an empty HOME, which
-took 51 minutes on 8 cores, over the 30-minute aim. The datasheet (doc/datasheet.md)
+took 52 minutes on 8 cores, over the 30-minute aim. The datasheet (doc/datasheet.md)
 has the plots, the layout, the timing, the scan protocol and the trim procedure,
 doc/model-records.md the model's long records, doc/design_review.rst the reviews, and
 doc/notes/crossed-corners.md the runs at corners beyond the four locked ones.
@@ -94,8 +94,8 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It takes about 15 minutes. |
-| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It takes about 51 minutes on 8 cores (336 CPU-minutes). |
+| `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It takes about 17 minutes on two cores. |
+| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It takes about 52 minutes on 8 cores (335 CPU-minutes). |
 | `make results` | Rewrites the table above from the last `signoff run`. |
 | `make layout` | Draws the folder bank into build/layout/folder_bank.gds. |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of benches/crossed/corners.toml, outside CI. |
@@ -118,13 +118,19 @@ signoff/pending with its reason.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| VINP, VINN | analog in | 0.65 to 1.15 V each, 0.9 V common mode |
+| VINP, VINN | analog in | 0.65 to 1.15 V each, 0.9 V common mode, driven from 50 Ohm or less |
 | VREFT, VREFB | analog in | 1.15 V and 0.65 V ladder ends |
 | IBIAS | analog in | 20 uA sourced into the pin |
-| CLK | digital in | 100 MS/s, high holds |
+| CLK | digital in | 100 MS/s, high holds; also the back end's clock |
 | TRIM0..TRIM4 | digital in | full-scale trim, code 16 nominal |
-| FINE0..FINE15, COARSE0..COARSE5 | digital out | comparator latches, read by the back end |
-| CODE[5:0], OVER, UNDER, SCAN_OUT | digital out | back end (rtl/backend.sv), two cycles after the sampling edge |
+| RST_N | digital in | synchronous reset of the back end, active low |
+| TEST_MODE, STROBE | digital in | scan readout of the comparator states |
+| CODE[5:0] | digital out | output code, two cycles after the sampling edge |
+| UNDER, OVER | digital out | input below x = 0 or above x = 64, with CODE at 0 or 63 |
+| SCAN_OUT | digital out | serial comparator states in test mode |
+
+The analog top (spice/fold_adc.spice) brings out the 22 comparator latches FINE0..FINE15
+and COARSE0..COARSE5, which the back end (rtl/backend.sv) registers.
 
 ## Layout of the repository
 

@@ -2,7 +2,8 @@
 
 fold_adc converts a differential input of 1.0 V peak-to-peak about 0.9 V into a 6-bit
 code at 100 MS/s. It is a folding and interpolating converter on SKY130 at 1.71 to
-1.89 V and -40 to 85 C, made of a hand-drawn analog core and a synthesised back end. It
+1.89 V and -40 to 85 C, made of an analog core in hand-written SPICE, whose folder bank
+is drawn, and a synthesised back end. It
 draws 10.4 mW from VDD in its analog part at tt, and the back end about 0.6 mW more.
 
 Every figure below comes from `signoff run signoff/fold_adc.toml` (or
