@@ -26,17 +26,15 @@ SINE_CYCLES = 197
 SINE_DBFS = -0.5
 PERIOD_NS = 10.0
 STEP_NS = 0.5             # model integration step for long records
+GATED_STEP_NS = 1.0       # gated sine, within 0.01 dB of a 0.5 ns step
 
-NOISE_DECK_TAIL = """
-.options klu=0
-.control
-noise v(s0p, s0n) vd dec 20 1k 20g
-let gain_low = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]
+# The .noise run shares the bandwidth deck's circuit and follows its .ac in one session.
+# KLU breaks .noise, so the sparse solver is named.
+CHAIN_NOISE = """noise v(s0p, s0n) vd dec 20 1k 20g
+let noise_gain = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]
 let output_noise_v = noise2.onoise_total
 echo "output_noise_v = $&output_noise_v"
-echo "noise_gain = $&gain_low"
-.endc
-.end
+echo "noise_gain = $&noise_gain"
 """
 
 
@@ -181,20 +179,25 @@ def write_parameters(path, lines):
     return path
 
 
-def block_runs(folder, header, netlist):
-    """Track-and-hold, clock generator, bandwidth and noise at the corner, nominal devices."""
-    blocks = {}
-    blocks.update(run_deck(os.path.join(folder, "track_hold"), "fold_adc track-and-hold for the model",
-                           header, netlist, deck_body("track_hold.sp"), ["gain_error_pct", "tau_ps"]))
-    blocks.update(run_deck(os.path.join(folder, "clock_gen"), "fold_adc clock generator for the model",
-                           header, netlist, deck_body("clock_gen.sp"), ["t_open_ps", "t_close_ps"]))
-    blocks.update(run_deck(os.path.join(folder, "bandwidth"), "fold_adc chain bandwidth for the model",
-                           header, netlist, deck_body("bandwidth.sp"), ["f3db_mhz", "latch_f3db_mhz"]))
+def chain_body():
+    """The bandwidth deck with the chain's .noise run added after its .ac."""
     body = deck_body("bandwidth.sp")
-    body = body[:body.index("\n.ac ")] + NOISE_DECK_TAIL
-    noise = run_deck(os.path.join(folder, "noise"), "fold_adc chain noise for the model",
-                     header, netlist, body, ["output_noise_v", "noise_gain"])
-    blocks["chain_noise_lsb"] = noise["output_noise_v"] / noise["noise_gain"] / LSB
+    if "\n.control\n" not in body or "\n.endc\n" not in body:
+        raise MeasurementError("bandwidth.sp has no .control block")
+    body = body.replace("\n.control\n", "\n.options klu=0\n.control\n", 1)
+    return body.replace("\n.endc\n", "\n" + CHAIN_NOISE + ".endc\n", 1)
+
+
+def block_runs(folder, header, netlist):
+    """Track-and-hold with its clock generator, then bandwidth and noise of the chain, at
+    the corner with nominal devices."""
+    blocks = run_deck(os.path.join(folder, "track_hold"), "fold_adc track-and-hold for the model",
+                      header, netlist, deck_body("track_hold.sp"),
+                      ["gain_error_pct", "tau_ps", "t_open_ps", "t_close_ps"])
+    chain = run_deck(os.path.join(folder, "chain"), "fold_adc chain bandwidth and noise for the model",
+                     header, netlist, chain_body(), ["latch_f3db_mhz", "output_noise_v", "noise_gain"])
+    blocks["latch_f3db_mhz"] = chain["latch_f3db_mhz"]
+    blocks["chain_noise_lsb"] = chain["output_noise_v"] / chain["noise_gain"] / LSB
     return blocks
 
 
@@ -241,8 +244,8 @@ def largest_difference(transistor_pairs, model_rows):
     return max(abs(code - row[2]) for (_, code), row in zip(transistor_pairs, model_rows))
 
 
-def sine_sndr(folder, parameters, cycles=SINE_CYCLES):
-    rows = run_model(folder, parameters, "sine", SINE_SAMPLES, cycles=cycles)
+def sine_sndr(folder, parameters, cycles=SINE_CYCLES, step_ns=STEP_NS):
+    rows = run_model(folder, parameters, "sine", SINE_SAMPLES, step_ns=step_ns, cycles=cycles)
     sndr, signal_bin = spectrum.sndr_db([code for _, _, code in rows])
     if signal_bin != cycles:
         raise MeasurementError(f"the model's spectrum peaks in bin {signal_bin}, not {cycles}")
@@ -306,10 +309,9 @@ def main(argv):
         if argv == ["records"]:
             print_figures(records(folder, mismatched))
             return 0
-        nominal = corner_parameters(folder, header, netlist, temp, blocks)
-        figures = {"sndr_db": sine_sndr(os.path.join(folder, "sine_mismatch"), mismatched)}
+        sndr = sine_sndr(os.path.join(folder, "sine_mismatch"), mismatched, step_ns=GATED_STEP_NS)
+        figures = {"sndr_db": sndr}
         figures["enob"] = spectrum.enob(figures["sndr_db"])
-        figures["sndr_nominal_db"] = sine_sndr(os.path.join(folder, "sine_nominal"), nominal)
     except (MeasurementError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1

@@ -132,3 +132,16 @@ def test_deck_leaves_cells_to_the_netlist():
     includes = [line for line in body.splitlines() if line.startswith(".include")]
     assert includes == [f".include {os.path.join(model.BENCHES, 'chain.inc')}"]
     assert not body.startswith("fold_adc")
+
+
+def test_chain_deck_runs_noise_after_the_ac():
+    body = model.chain_body()
+    assert body.index(".options klu=0") < body.index(".control")
+    assert body.index("\nrun\n") < body.index("noise v(s0p, s0n) vd") < body.index(".endc")
+    assert "latch_f3db_mhz" in body and "output_noise_v" in body
+
+
+def test_chain_deck_without_control_fails(monkeypatch):
+    monkeypatch.setattr(model, "deck_body", lambda name: ".ac dec 40 1meg 10g\n.end\n")
+    with pytest.raises(MeasurementError):
+        model.chain_body()
