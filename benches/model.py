@@ -310,8 +310,7 @@ def main(argv):
             print_figures(records(folder, mismatched))
             return 0
         sndr = sine_sndr(os.path.join(folder, "sine_mismatch"), mismatched, step_ns=GATED_STEP_NS)
-        figures = {"sndr_db": sndr}
-        figures["enob"] = spectrum.enob(figures["sndr_db"])
+        figures = {"sndr_db": sndr, "enob": spectrum.enob(sndr)}
     except (MeasurementError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
