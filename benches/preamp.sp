@@ -6,22 +6,43 @@ fold_adc preamp gain at the 17 crossings and headroom at both ends of the range
 * The folder bank is the load of every preamp. The coarse comparators add a few fF of
 * gate and draw no DC current, so they are left out.
 vcm cm 0 0.9
-vdiff diff 0 0
+vdiff diff 0 dc 0 pwl(0 0)
 einp vinp_src cm diff 0 0.5
 einn vinn_src cm diff 0 -0.5
 
 .control
 * GAIN AT EACH CROSSING
-* x from -2 to 66 LSB in 1/2 LSB steps. A failed measure leaves the gain at 0, which
-* fails the row.
-dc vdiff -0.53125 0.53125 0.0078125
+* x from -2 to 66 LSB in 1/2 LSB steps. The kit's HSPICE compatibility mode makes a DC sweep
+* solve a fresh operating point, with gmin stepping, at every point, so the steps are taken as
+* a staircase in one transient instead. Each step is held 2 us, which lets the tails' shared
+* bias line settle, and is read at its end. A failed measure leaves the gain at 0, which fails
+* the row.
+option method=gear
+let step = 0.0078125
+let steps = 136
+let hold = 2u
+let level = -0.53125 + step * vector(steps + 1)
+let stair = vector(4 * steps)
+let index = 0
+while index < steps
+  let stair[4 * index] = index * hold
+  let stair[4 * index + 1] = level[index]
+  let stair[4 * index + 2] = index * hold + 1n
+  let stair[4 * index + 3] = level[index + 1]
+  let index = index + 1
+end
+alter @vdiff[pwl] = stair
+let stop = steps * hold
+tran $&hold $&stop
+linearize
+let rate = deriv(v(diff))
 let gain_min = 100
 let gain_max = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let out = v(p{$k}p) - v(p{$k}n)
-  let slope = deriv(out)
+  let slope = deriv(out) / rate
   let gain = 0
-  meas dc gain find slope when out=0
+  meas tran gain find slope when out=0
   let gain_min = min(gain_min, gain)
   let gain_max = max(gain_max, gain)
 end
