@@ -12,7 +12,7 @@ PREAMPS = 17
 WINDOW = 0.025           # V each side of zero in which every comparator must flip
 STEPS = 8                # bisection steps, 0.2 mV
 SOURCE_OHMS = 1500       # about the ring's output resistance
-READ_AT = 5e-9           # 3 ns into the first evaluation
+READ_AT = 3.5e-9         # 3 ns into the first evaluation
 
 DECK = """fold_adc static chain crossings and fine comparator offsets
 .include @HEADER@
@@ -21,9 +21,9 @@ DECK = """fold_adc static chain crossings and fine comparator offsets
 .include @ROOT@/benches/direct_input.inc
 
 * SLOW DIFFERENTIAL RAMP
-* A ramp of 1 LSB/us replaces a DC sweep, which falls back to gmin stepping at every
-* point of this chain. The chain settles in a few ns, so the ramp lags it by under 0.01 LSB.
-* Points come every 0.05 LSB at most.
+* A ramp of 1 LSB/us replaces a DC sweep, which under the kit's HSPICE compatibility mode
+* solves a fresh operating point at every point. The chain settles in a few ns, so the ramp
+* lags it by under 0.01 LSB. Points come every 0.2 LSB at most.
 vcm cm 0 0.9
 vd d 0 pwl(0 -0.53125 68u 0.53125)
 einp vinp_src cm d 0 0.5
@@ -39,6 +39,9 @@ cw_clkcmp clkcmp 0 50f
 @COMPARATORS@
 .save v(d) @SIGNALS@ @OUTPUTS@ @PREAMPS@
 .options klu
+* Plain Newton from the initial guess never converges on this chain and gmin stepping takes
+* about 270 iterations, so every operating point goes straight to source stepping (about 140).
+.options noopiter gminsteps=0
 """
 
 
@@ -111,7 +114,7 @@ def main():
         session = start(folder, deck(header, netlist))
 
         # CROSSINGS
-        session.command("tran 10n 68u 0 50n")
+        session.command("tran 10n 68u 0 200n")
         table = {"v(d)": session.vector("v(d)")}
         common = []
         for signal in range(SIGNALS):
@@ -131,10 +134,11 @@ def main():
             handle.writelines(f"{s} {i} {e:.6f} {k:.6e}\n" for s, i, e, k in found)
 
         # COMPARATOR OFFSETS
-        # At the fine signals' own common mode, with the clock running.
+        # At the fine signals' own common mode, with the clock running. Every decision starts
+        # from an operating point in reset, so the first edge comes after only 0.5 ns.
         fine_cm = sum(common) / len(common)
         session.command(f"alter vcm_fine dc={fine_cm:.5f}")
-        session.command(f"alter @vclk[pulse] = [ 0 {vdd} 2n 100p 100p 4.9n 10n ]")
+        session.command(f"alter @vclk[pulse] = [ 0 {vdd} 0.5n 100p 100p 4.9n 10n ]")
         offsets = thresholds(Bank(session, vdd).decide)
         with open(os.path.join(folder, "comparators.txt"), "w") as handle:
             handle.write("signal threshold_v\n")

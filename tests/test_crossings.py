@@ -51,6 +51,18 @@ def test_known_offsets(tmp_path):
     assert result["crossing_max_lsb"] == pytest.approx(0.2, abs=0.005)
 
 
+def test_points_every_fifth_of_an_lsb(tmp_path):
+    offsets = {(2, 18): 0.13, (9, 41): -0.07}
+    found = crossings.crossing_list(codes.read_table(sweep(tmp_path / "c.txt", offsets, step=0.2)))
+    errors = {(signal, ideal): error for signal, ideal, error, _ in found}
+    assert errors[(2, 18)] == pytest.approx(0.13, abs=1e-4)
+    assert errors[(9, 41)] == pytest.approx(-0.07, abs=1e-4)
+    assert max(abs(error) for error in errors.values()) == pytest.approx(0.13, abs=1e-4)
+    slopes = {(signal, ideal): slope for signal, ideal, _, slope in found}
+    assert slopes[(2, 18)] == pytest.approx(-0.125)
+    assert slopes[(9, 41)] == pytest.approx(0.125)
+
+
 @pytest.mark.parametrize("first, second", [(0.3, -0.1), (-0.1, 0.3)])
 def test_worst_in_either_order(tmp_path, first, second):
     offsets = {(3, 3): first, (7, 39): second}
