@@ -39,8 +39,8 @@ cw_clkcmp clkcmp 0 50f
 @COMPARATORS@
 .save v(d) @SIGNALS@ @OUTPUTS@ @PREAMPS@
 .options klu
-* Plain Newton from the initial guess never converges on this chain and gmin stepping takes
-* about 270 iterations, so every operating point goes straight to source stepping (about 140).
+* Plain Newton from the initial guess never converges on this chain, and gmin stepping takes
+* about 350 iterations, so every operating point goes straight to source stepping (about 150).
 .options noopiter gminsteps=0
 """
 

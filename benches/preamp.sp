@@ -14,10 +14,13 @@ einn vinn_src cm diff 0 -0.5
 * GAIN AT EACH CROSSING
 * x from -2 to 66 LSB in 1/2 LSB steps. The kit's HSPICE compatibility mode makes a DC sweep
 * solve a fresh operating point, with gmin stepping, at every point, so the steps are taken as
-* a staircase in one transient instead. Each step is held 2 us, which lets the tails' shared
-* bias line settle, and is read at its end. A failed measure leaves the gain at 0, which fails
-* the row.
+* a staircase in one transient instead. Each step is held 2 us, which lets the tail bias lines
+* of the preamps and folders settle, and is read at its end. A failed measure leaves the gain
+* at 0, which fails the row.
 option method=gear
+* Plain Newton from the initial guess never converges on this chain, and source stepping
+* reaches each operating point in about half the iterations of gmin stepping.
+option noopiter gminsteps=0
 let step = 0.0078125
 let steps = 136
 let hold = 2u
