@@ -63,6 +63,35 @@ xcoarse5 vdd 0 p16p p16n clkcmp coarse5 coarse5_n coarse_comparator
 """
 
 
+def first_code(flipped, guess=None):
+    """Smallest trim code at which flipped(code) holds; the top code if none does. The
+    search takes flipped as false below code 0 and true above the top code. A guess next to
+    the answer ends it after two conversions."""
+    below, above = -1, CODES
+    if guess is not None:
+        if flipped(guess):
+            above = guess
+            if guess > 0:
+                if flipped(guess - 1):
+                    above = guess - 1
+                else:
+                    below = guess - 1
+        else:
+            below = guess
+            if guess < CODES - 1:
+                if flipped(guess + 1):
+                    above = guess + 1
+                else:
+                    below = guess + 1
+    while above - below > 1:
+        middle = (below + above) // 2
+        if flipped(middle):
+            above = middle
+        else:
+            below = middle
+    return min(above, CODES - 1)
+
+
 class Trim:
     def __init__(self, session, offset_lsb):
         self.spice = session
@@ -90,21 +119,6 @@ class Trim:
         return (self.spice.vector("fine1")[-1] > self.vdd / 2,
                 self.spice.vector("fine15")[-1] > self.vdd / 2)
 
-    def first_code(self, flipped):
-        """Smallest trim code at which flipped(code) holds; the limit code if none does."""
-        if flipped(0):
-            return 0
-        if not flipped(CODES - 1):
-            return CODES - 1
-        low, high = 0, CODES - 1
-        while high - low > 1:
-            middle = (low + high) // 2
-            if flipped(middle):
-                high = middle
-            else:
-                low = middle
-        return high
-
     def search(self):
         """Each end separately at the ideal first and last transitions, then the mean code."""
         def low_end(code):
@@ -115,8 +129,9 @@ class Trim:
             self.set_code(code)
             return self.latches(63.0)[1]         # reads code 62: last transition above x = 63
 
-        code_low = self.first_code(low_end)
-        code_high = self.first_code(high_end)
+        # The two ends usually take the same code, so the high end starts at the low end's.
+        code_low = first_code(low_end)
+        code_high = first_code(high_end, guess=code_low)
         return code_low, code_high, (code_low + code_high + 1) // 2
 
     def transition(self, bit, below, above, rising):
