@@ -135,16 +135,19 @@ class Trim:
         return code_low, code_high, (code_low + code_high + 1) // 2
 
     def transition(self, bit, below, above, rising):
-        """Input x at which fine bit t_1 (bit 0) or t_15 (bit 1) flips, by bisection."""
-        if self.latches(below)[bit] == rising or self.latches(above)[bit] != rising:
-            raise SpiceError(f"no transition of t_{1 if bit == 0 else 15} between x = {below} and {above}")
-        while above - below > RESOLUTION:
-            middle = (below + above) / 2
+        """Input x at which fine bit t_1 (bit 0) or t_15 (bit 1) flips, by bisection. An end of
+        the range is converted only if the bisection never moved off it."""
+        low, high = below, above
+        while high - low > RESOLUTION:
+            middle = (low + high) / 2
             if self.latches(middle)[bit] == rising:
-                above = middle
+                high = middle
             else:
-                below = middle
-        return (below + above) / 2
+                low = middle
+        if (low == below and self.latches(below)[bit] == rising
+                or high == above and self.latches(above)[bit] != rising):
+            raise SpiceError(f"no transition of t_{1 if bit == 0 else 15} between x = {below} and {above}")
+        return (low + high) / 2
 
 
 def deck(header, netlist):

@@ -42,3 +42,36 @@ def test_guess_next_to_the_code_takes_two_conversions(guess):
 def test_run_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert trim.main([]) == 2
+
+
+def converter(first, last):
+    """A Trim whose fine bits flip at x = first (t_1 rising) and x = last (t_15 falling)."""
+    part = trim.Trim(None, 0.0)
+    part.inputs = []
+
+    def latches(x):
+        part.inputs.append(x)
+        return x > first, x < last
+    part.latches = latches
+    return part
+
+
+@pytest.mark.parametrize("first, last", [(0.837, 63.21), (1.42, 62.55)])
+def test_transitions_to_a_hundredth(first, last):
+    part = converter(first, last)
+    assert part.transition(0, 0.0, 2.0, rising=True) == pytest.approx(first, abs=0.005)
+    assert part.transition(1, 62.0, 64.0, rising=False) == pytest.approx(last, abs=0.005)
+    assert len(part.inputs) == 16
+
+
+@pytest.mark.parametrize("first", [-0.3, 2.4])
+def test_transition_outside_the_range_fails(first):
+    part = converter(first, 63.0)
+    with pytest.raises(trim.SpiceError, match="no transition of t_1"):
+        part.transition(0, 0.0, 2.0, rising=True)
+
+
+def test_transition_the_wrong_way_fails():
+    part = converter(1.0, 63.0)
+    with pytest.raises(trim.SpiceError, match="no transition of t_15"):
+        part.transition(1, 0.0, 2.0, rising=False)
