@@ -57,8 +57,8 @@ xcoarse4 vdd 0 p14p p14n clkcmp coarse4 coarse4_n coarse_comparator
 xcoarse5 vdd 0 p16p p16n clkcmp coarse5 coarse5_n coarse_comparator
 .save v(fine1) v(fine15)
 .options klu
-* Plain Newton from the initial guess never converges on this circuit, so every operating
-* point goes straight to source stepping, which is cheaper than gmin stepping here.
+* Plain Newton from the initial guess never converges on this circuit, and gmin stepping takes
+* about 400 iterations, so every operating point goes straight to source stepping (about 335).
 .options noopiter gminsteps=0
 """
 

@@ -10,6 +10,6 @@ Fix: the preamp, offset and trim benches set `noopiter gminsteps=0`, so ngspice 
 |---|---|---|
 | preamp bench | 369 iterations | 139 iterations |
 | offset bench, nominal devices | 351 iterations | about 150 iterations |
-| trim bench, 85 C, 1.71 V | about 410 iterations | about 330 iterations |
+| trim bench, 85 C, 1.71 V | about 400 iterations | about 335 iterations |
 
-The tail margins at 1.71 V and -40 C move by up to 0.07 mV with the change, which is within the Newton tolerance. If source stepping ever fails at a corner, the analysis fails and the bench reports it.
+The tail margins at 1.71 V and -40 C moved by up to 0.07 mV with the change, which is within the Newton tolerance. In the trim bench at tt, 85 C, 1.89 V one bisection step came out the other way, so the first transition moved from 0.949 to 0.941 LSB and the full-scale error from 0.109 to 0.117 LSB (folder bank extracted). If source stepping ever fails at a corner, the analysis fails and the bench reports it.
