@@ -123,6 +123,25 @@ def sine_figures(pairs, least):
     return {"code_error_lsb": error, "samples_decoded": len(pairs)}
 
 
+def run_counts(text):
+    """Newton iterations, time points and rejected time points of the transient, from the
+    rusage report in an ngspice log."""
+    names = {"Transient iterations": "newton_iterations", "Transient timepoints": "time_points",
+             "Rejected timepoints": "rejected_points"}
+    counts = {}
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in names:
+            try:
+                counts[names[name.strip()]] = int(value)
+            except ValueError as error:
+                raise MeasurementError(f"unreadable count in '{line.strip()}'") from error
+    missing = [name for name in names.values() if name not in counts]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} in the log")
+    return counts
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:g}")

@@ -24,6 +24,12 @@ SINE_PEAK = 0.5 * 10 ** (-0.5 / 20)       # V differential
 EDGE = 200e-12                            # input step edges
 SAVED = ["v(clk)", "v(vinp_src)", "v(vinn_src)"] + [f"v(code{bit})" for bit in range(6)]
 
+# TRANSIENT SETTINGS
+OPTIONS = "klu"
+FIRST_STEP = 20e-12
+MAX_STEP = 500e-12
+TRTOL = 1
+
 
 def staircase_source(period, levels):
     """One differential level a sample. Sample n is taken at rising edge n + 1, and its
@@ -58,35 +64,48 @@ def sine_source():
 def deck(name, header, netlist):
     bench = BENCHES[name]
     period, samples = bench["period"], bench["samples"]
-    cycles = samples + 4                  # lead-in, reset, samples, two of latency
-    stop = cycles * period
     if bench["input"] == "sine":
         source = sine_source()
     else:
         levels = ramp_levels(samples) if bench["input"] == "ramp" else step_levels(samples)
         source = staircase_source(period, levels)
+    stimulus = "vtest_mode test_mode 0 0\nvstrobe strobe 0 0\n" + source
+    measures = (f"meas tran supply_current avg i(vdd) from={1.5 * period:.4g} to={stop_time(period, samples):.4g}\n"
+                "print supply_current")
+    return converter_deck(f"fold_adc {name} conversion", header, netlist, period, stimulus,
+                          stop_time(period, samples), SAVED, "codes.txt", measures, ["i(vdd)"])
+
+
+def stop_time(period, samples):
+    """Lead-in, reset, the samples and two cycles of latency."""
+    return (samples + 4) * period
+
+
+def converter_deck(title, header, netlist, period, stimulus, stop, saved, table, measures="", measured=()):
+    """The converter with its harness and the transient settings of every whole-converter
+    bench. The saved waveforms are written to table in the run folder, and the measured
+    ones are kept for the measures only."""
     with open(os.path.join(ROOT, "benches", "converter.inc")) as handle:
         harness = handle.read().replace("BACKEND_VVP", BACKEND)
-    return f"""fold_adc {name} conversion
+    return f"""{title}
 .include {header}
 .include {netlist}
 .include {os.path.join(ROOT, "spice", "static_chain.spice")}
 .include {os.path.join(ROOT, "spice", "fold_adc.spice")}
 .param period={period:.4g}
 {harness}
-vtest_mode test_mode 0 0
-vstrobe strobe 0 0
-{source}
-.options klu
-.tran 20p {stop:.4g} 0 500p
-.save {" ".join(SAVED)} i(vdd)
+{stimulus}
+.options {OPTIONS}
+.tran {FIRST_STEP:.4g} {stop:.4g} 0 {MAX_STEP:.4g}
+.save {" ".join(list(saved) + list(measured))}
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol={TRTOL}
 run
-wrdata codes.txt {" ".join(SAVED)}
-meas tran supply_current avg i(vdd) from={1.5 * period:.4g} to={stop:.4g}
-print supply_current
+rusage traniter trantime tranpoints accept rejected
+wrdata {table} {" ".join(saved)}
+{measures}
 .endc
 .end
 """
@@ -113,6 +132,7 @@ def main(argv):
         return 1
 
     try:
+        counts = codes.run_counts(text)
         pairs = codes.samples(codes.read_table(os.path.join(folder, "codes.txt")), 1.2 * bench["period"])
         if bench["input"] == "ramp":
             figures = codes.ramp_figures(pairs, bench["samples"])
@@ -136,6 +156,7 @@ def main(argv):
         except (codes.MeasurementError, OSError) as error:
             print(f"convert.py: {error}", file=sys.stderr)
             return 1
+    figures.update(counts)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = round(usage.ru_utime + usage.ru_stime, 1)
     codes.print_figures(figures)

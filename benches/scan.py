@@ -4,10 +4,8 @@ import sys
 
 import codes
 from codes import MeasurementError, column, rising_edges, value_at
+from convert import BACKEND, converter_deck
 from spice_session import SpiceError, run_batch, signoff_environment
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BACKEND = os.path.join(ROOT, "build", "rtl", "backend_cosim.vvp")
 
 # TEST SEQUENCE
 PERIOD = 10e-9
@@ -66,29 +64,10 @@ def stop_time(points=POINTS, first=FIRST_STROBE, period=PERIOD):
 
 
 def deck(header, netlist, points=POINTS, lead_in=LEAD_IN, first=FIRST_STROBE, period=PERIOD):
-    with open(os.path.join(ROOT, "benches", "converter.inc")) as handle:
-        harness = handle.read().replace("BACKEND_VVP", BACKEND)
-    return f"""fold_adc scan readout
-.include {header}
-.include {netlist}
-.include {os.path.join(ROOT, "spice", "static_chain.spice")}
-.include {os.path.join(ROOT, "spice", "fold_adc.spice")}
-.param period={period:.4g}
-{harness}
-vtest_mode test_mode 0 {{vdd}}
-{strobe_source(points, first, period)}
-{input_source(points, lead_in, first, period)}
-.options klu
-.tran 20p {stop_time(points, first, period):.4g} 0 500p
-.save {" ".join(SAVED)}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata scan.txt {" ".join(SAVED)}
-.endc
-.end
-"""
+    stimulus = (f"vtest_mode test_mode 0 {{vdd}}\n{strobe_source(points, first, period)}"
+                f"{input_source(points, lead_in, first, period)}")
+    return converter_deck("fold_adc scan readout", header, netlist, period, stimulus,
+                          stop_time(points, first, period), SAVED, "scan.txt")
 
 
 # MEASUREMENT
@@ -179,18 +158,20 @@ def main(argv):
         return 2
 
     try:
-        run_batch(folder, deck(header, netlist))
+        text = run_batch(folder, deck(header, netlist))
     except SpiceError as error:
         print(f"scan.py: {error}", file=sys.stderr)
         return 1
 
     try:
+        counts = codes.run_counts(text)
         results = readout(codes.read_table(os.path.join(folder, "scan.txt")), len(POINTS))
     except MeasurementError as error:
         print(f"scan.py: {error}", file=sys.stderr)
         return 1
     write_bits(os.path.join(folder, "scan_bits.txt"), results)
     values = figures(results)
+    values.update(counts)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     values["cpu_seconds"] = round(usage.ru_utime + usage.ru_stime, 1)
     codes.print_figures(values)

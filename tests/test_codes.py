@@ -158,3 +158,24 @@ def test_missing_code_column_fails(tmp_path):
 def test_command_line_fails_on_garbage(capsys):
     assert codes.main(["ramp", os.path.join(CASES, "codes_truncated_row.txt"), "1e-8", "64"]) == 1
     assert "fields" in capsys.readouterr().err
+
+
+# SIMULATOR COUNTS
+def test_run_counts_are_read_from_the_log():
+    with open(os.path.join(CASES, "rusage_converter.log")) as handle:
+        counts = codes.run_counts(handle.read())
+    assert counts == {"newton_iterations": 55498, "time_points": 15179, "rejected_points": 3640}
+
+
+def test_run_counts_without_rusage_fail():
+    with open(os.path.join(CASES, "rusage_converter.log")) as handle:
+        text = handle.read().replace("Rejected timepoints", "Rejected")
+    with pytest.raises(codes.MeasurementError, match="no rejected_points"):
+        codes.run_counts(text)
+
+
+def test_garbled_run_counts_fail():
+    with open(os.path.join(CASES, "rusage_garbled.log")) as handle:
+        text = handle.read()
+    with pytest.raises(codes.MeasurementError, match="unreadable count"):
+        codes.run_counts(text)
