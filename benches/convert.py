@@ -27,8 +27,11 @@ SAVED = ["v(clk)", "v(vinp_src)", "v(vinn_src)"] + [f"v(code{bit})" for bit in r
 # TRANSIENT SETTINGS
 OPTIONS = "klu"
 FIRST_STEP = 20e-12
-MAX_STEP = 500e-12
-TRTOL = 1
+MAX_STEP = 1e-9
+# The XSPICE bridges make ngspice lower trtol to 1 for the whole circuit, and xtrtol sets it
+# back up. Keep it at 3 or below, because at 5 the coarse comparator's latch is integrated in
+# steps too long for its regeneration and decides the wrong way with 90 mV at its input.
+TRTOL = 3
 
 
 def staircase_source(period, levels):
@@ -77,8 +80,9 @@ def deck(name, header, netlist):
 
 
 def stop_time(period, samples):
-    """Lead-in, reset, the samples and two cycles of latency."""
-    return (samples + 4) * period
+    """Half a cycle of lead-in, the reset cycle, the samples and two cycles of latency. The
+    last code is read 0.1 period before the end."""
+    return (samples + 3.5) * period
 
 
 def converter_deck(title, header, netlist, period, stimulus, stop, saved, table, measures="", measured=()):
