@@ -11,7 +11,7 @@ from spice_session import SpiceError, run_batch, signoff_environment
 PERIOD = 10e-9
 POINTS = [1, 63, 32.5]          # x, the two trim points and mid scale
 LEAD_IN = 32.5                  # x before the first point
-FIRST_STROBE = 4                # rising CLK edge, edge 0 at period / 2
+FIRST_STROBE = 3                # rising CLK edge, edge 0 at period / 2
 INPUT_EDGE = 200e-12
 STROBE_EDGE = 100e-12
 
@@ -19,7 +19,7 @@ STROBE_EDGE = 100e-12
 # Scan bit k is fine k below 16 and coarse k - 16 above.
 LATCHES = [f"v(fine{bit})" for bit in range(16)] + [f"v(coarse{bit})" for bit in range(6)]
 SCAN_BITS = len(LATCHES)
-SPACING = SCAN_BITS + 1         # edges from one strobe to the next: the strobe and 22 shifts
+SPACING = SCAN_BITS             # edges from one strobe to the next: the strobe and 21 shifts
 CAPTURE_LAG = 1                 # edges from the comparator register load to the strobe
 SAMPLE_LAG = 2                  # edges from the sampling edge to the strobe
 LATCH_READ = 0.25               # periods after the register load

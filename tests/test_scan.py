@@ -117,6 +117,14 @@ def test_undecided_latch_counts(tmp_path):
     assert measure(path)["mismatched_bits"] == 1
 
 
+def test_strobes_back_to_back_read_every_bit(tmp_path):
+    strobes = [3, 3 + scan.SCAN_BITS]
+    path, _ = scan_run(tmp_path / "scan.txt", strobes=strobes)
+    assert measure(path) == {"mismatched_bits": 0, "bits_compared": 44, "strobes": 2}
+    path, _ = scan_run(tmp_path / "flipped.txt", strobes=strobes, flips=[(0, 21), (1, 0)])
+    assert measure(path)["mismatched_bits"] == 2
+
+
 def test_latch_read_between_load_and_next_decision():
     assert DECIDE < scan.LATCH_READ * PERIOD < PERIOD / 2
 
@@ -125,7 +133,7 @@ def test_latch_read_between_load_and_next_decision():
 def test_schedule_fits_the_strobes():
     strobes = scan.strobe_edges()
     assert len(strobes) == len(scan.POINTS)
-    assert all(b - a == scan.SCAN_BITS + 1 for a, b in zip(strobes, strobes[1:]))
+    assert all(b - a == scan.SCAN_BITS for a, b in zip(strobes, strobes[1:]))
     last_read = scan.edge_time(strobes[-1] + scan.SCAN_BITS - 1) + scan.SCAN_READ * PERIOD
     assert last_read < scan.stop_time() < 100 * PERIOD
 
