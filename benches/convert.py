@@ -29,8 +29,8 @@ OPTIONS = "klu"
 FIRST_STEP = 20e-12
 MAX_STEP = 1e-9
 # The XSPICE bridges make ngspice lower trtol to 1 for the whole circuit, and xtrtol sets it
-# back up. Keep it at 3 or below, because at 5 the coarse comparator's latch is integrated in
-# steps too long for its regeneration and decides the wrong way with 90 mV at its input.
+# back up. Keep it at 3 or below, because from 5 up the coarse comparator's latch is integrated
+# in steps too long for its regeneration, and at 7 it decides the wrong way with 150 mV at its input.
 TRTOL = 3
 
 
