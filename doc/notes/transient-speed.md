@@ -45,6 +45,8 @@ Counts and CPU seconds are for the converter's own ngspice run, on a shared mach
 
 The power at tt moved from 10.426 to 10.427 mW. Its window now ends at the end of the run, so it covers whole cycles.
 
+With the new settings the ramp at ff_hot and ss_cold also gave a code error of 0 and no missing codes, in 34,956 and 40,406 iterations. We did not rerun the old settings at those corners.
+
 ## Settings not taken
 
 - trtol 7 cut the iterations of the step bench by 51 %, and trtol 5 by 43 %, but the coarse comparator then decided the wrong way (coarse-comparator-time-step.md).
