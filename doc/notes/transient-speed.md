@@ -45,7 +45,7 @@ Counts and CPU seconds are for the converter's own ngspice run, on a shared mach
 
 The power at tt moved from 10.426 to 10.427 mW. Its window now ends at the end of the run, so it covers whole cycles.
 
-With the new settings the ramp at ff_hot and ss_cold also gave a code error of 0 and no missing codes, in 34,956 and 40,406 iterations. We did not rerun the old settings at those corners.
+With the new settings the ramp at ff_hot and ss_cold also gave a code error of 0 and no missing codes, in 34,956 and 40,406 iterations. The three mismatch samples at tt gave the same, in 37,780 to 38,174 iterations. We did not rerun the old settings at those corners or samples.
 
 ## Settings not taken
 
