@@ -98,10 +98,25 @@ def start(folder, deck):
     return session
 
 
+def write_spiceinit(folder):
+    """The run folder's .spiceinit, or that of the signoff run around it, with the settings
+    every run needs added. Signoff's own lines (norefvalue among them) are kept."""
+    settings = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
+    lines = []
+    for place in (folder, os.environ.get("SIGNOFF_DIR", "")):
+        path = os.path.join(place, ".spiceinit")
+        if place and os.path.exists(path):
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+            break
+    lines += [setting for setting in settings if setting not in lines]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def run_batch(folder, deck):
     """ngspice in batch mode on a deck written to run.sp in the folder; returns the log."""
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    write_spiceinit(folder)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck)
     with open(os.path.join(folder, "run.log"), "w") as log:

@@ -209,3 +209,123 @@ reviewer's own.
      - m
      - None beyond V3.
      - row step_code_error at every corner
+
+Review of the built specification
+---------------------------------
+
+With every row of the specification printing in CI, the netlists, benches and a clean-clone
+CI run were read again, and whole-converter cases were run outside CI with the extracted
+folder bank (full-scale steps at 125 MS/s, random code centres with and without mismatch,
+far out-of-range inputs at both trim ends, an input held on a transition, sines near 25 and
+40 MHz). None gave a code more than 1 LSB off. The findings below remained.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 6 30 18
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - W1
+     - A clean-clone CI took 165 CPU-minutes, 27 minutes on 8 cores and 73 minutes on
+       two. Another machine spent 336 CPU-minutes on the same work, which is about 150
+       minutes on two cores, past the 120 minutes after which a CI run is void.
+     - B
+     - @W1_FIX@
+     - ``.ci/run`` prints the CPU minutes and wall time of ``make test`` and keeps them
+       in build/ci-time.txt; one run pinned to two cores (doc/notes/ci-time.md)
+   * - W2
+     - The preamp bench's DC sweep of 137 points took 91 s at tt, because every point
+       fell back to gmin stepping under the kit's HSPICE compatibility mode. With the
+       preamp fault's reruns this was 24 CPU-minutes of CI.
+     - M
+     - In that mode ngspice solves each point of a DC sweep as a fresh operating point,
+       which this chain reaches only by stepping. The preamp bench steps its input as a
+       staircase in one transient, the static chain's operating points go straight to
+       source stepping, and the offset ramp takes points every 0.2 LSB. The gains moved
+       by less than 0.0001 (doc/notes/dc-sweep-gmin.md).
+     - ``preamp`` bench, rows preamp_gain_min, preamp_gain_max and preamp_tail_margin;
+       offset rows
+   * - W3
+     - A full-scale step at ss_hot left about 0.18 LSB in the whole converter, 1 ns into
+       hold, where the track_hold bench printed 0.16 LSB.
+     - m
+     - The bench carries the 16 fine and 6 coarse comparators on CLKCMP, the converter's
+       wiring on PHI and PHIB, an input step during hold, and reads the held values at the
+       comparator edge: 0.184 LSB at ss_hot. The coarse comparators' kickback through the
+       preamps moves the hold gain error to 0.289 % at tt, inside its 0.3 % limit
+       (doc/notes/track-hold-comparator-edge.md).
+     - row hold_settling and hold_gain_error at every corner
+   * - W4
+     - The fine comparator's gain-stage outputs jump by up to 0.6 V at each clock edge, and
+       the ring nodes by about 50 mV. No code error came of it.
+     - m
+     - None in the schematic. The drawn comparator keeps the kickback of its two halves
+       equal, and its bench prints the ring disturbance once the cell is drawn.
+     - ``comparator`` bench, from the comparator's drawing step
+   * - W5
+     - The pending row hold_gain_error_cold_high_supply kept its three attempts in one
+       note, and signoff's out_of_reach wants a record of each.
+     - m
+     - Each attempt is a record with its diff, its command and its figures
+       (doc/records/hold-gain-cold-1.md to -3.md), named by the row's out_of_reach. The
+       row stays printed as missed.
+     - row hold_gain_error_cold_high_supply in CI
+
+Review of the plan for the preamp array
+---------------------------------------
+
+The plan for the next drawn block, the preamp array, was read with the two-core CI budget,
+the tool notes and the locked rows. The array waits for a CI with room for it, and each
+finding below is carried by the step that draws it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 6 30 18
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - P1
+     - Magic writes each finger as a transistor, so the drawn array has about 1,340
+       transistors against 126 instances today. A whole-converter run would grow from
+       about 1,140 MOSFETs to about 2,400, which takes a CI cut to about 110 CPU-minutes
+       back to 230 to 300.
+     - B
+     - The cost of a whole-converter run per MOSFET is measured now (doc/notes/ci-time.md).
+       The array's fingers are merged back into nf devices in an extraction of the
+       project's own, or CI keeps measured room for them.
+     - ``.ci/run``'s CPU and wall time pinned to two cores, at the array's step
+   * - P2
+     - A limits file locked before the array exists turns the lock check red in every
+       CI run until then.
+     - B
+     - The array's limits file is locked when its step starts.
+     - the lock check, at the array's step
+   * - P3
+     - Once the array is a leaf cell and extracted, the fault that halves a preamp load in
+       the schematic is no longer simulated, the preamp bench's reads of device internals
+       fail on renumbered devices, and benches/folder_bank.sp no longer finds the preamps.
+     - B
+     - The circuit fault moves to a block that stays a schematic, the margins come from
+       node voltages or a replica, and the folder bank bench includes the array.
+     - faults check, preamp and folder_bank benches, at the array's step
+   * - P4
+     - A gain row cannot see capacitance-only wiring, and tails extracted as 20 separate
+       fingers against a reference written as one nf device would take the gain at ff_hot
+       from 3.92 to about 3.6.
+     - M
+     - The array's own row is its bandwidth, and the NPRE reference is written in the
+       form the tails extract, as was done for NFOLD.
+     - preamp_array_bandwidth and preamp_gain_min, at the array's step
+   * - P5
+     - A row met today could be sent to the pending list after three attempts at a
+       drawing step, and CI would stay green while it missed.
+     - B
+     - A row met before a drawing must be met after it. Only a row never met may stand as
+       pending after three attempts.
+     - every met row in CI
