@@ -6,8 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/rtl/backend_cosim.vvp
 
 GDS     := build/layout/folder_bank.gds
+MAGIC   := build/extracted/folder_bank.spice
+MERGED  := build/extracted/folder_bank_merged.spice
 
-.PHONY: all typical layout test unit rtl-test py-test signoff-run results plots crossed records clean
+.PHONY: all typical layout merged test unit rtl-test py-test signoff-run results plots crossed records clean
 
 # TYPICAL CONVERSION
 all: typical
@@ -37,6 +39,17 @@ layout: $(GDS)
 $(GDS): layout/folder_bank.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/folder_bank.py $@
+
+# Magic's extraction with the fingers merged back into multi-finger instances, 280
+# transistors to 60. The converter's benches still take Magic's own, because fixed-seed
+# mismatch samples are drawn again and hold_gain_error moves with the time steps.
+merged: $(MERGED)
+
+$(MAGIC): $(GDS) spice/folder_bank.spice signoff/folder_bank.toml
+	$(SIGNOFF) extract signoff/folder_bank.toml folder_bank
+
+$(MERGED): $(MAGIC) tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< $@
 
 # MEASUREMENT SCRIPTS
 py-test:
