@@ -43,7 +43,7 @@ Same corner, Magic's netlist against the merged one (`signoff sim ... -j 1`). Th
 Two rows move by more than a tenth of their margin, and neither move comes from the merged devices:
 
 - hold_gain_error moves with the time steps. With reltol = 1e-6 the track_hold deck gives 0.294348 % on Magic's netlist and 0.294359 % on the merged one. Reversing the order of Magic's own devices, with nothing else changed, moves it from 0.289348 to 0.289435 % (track-hold-gain-reltol.md).
-- The mismatch samples are drawn again. AGAUSS takes its numbers in the order in which the subcircuits are expanded, and the bank, with 60 draws in place of 280, comes before the comparators in every deck. Every fixed seed therefore gives different comparators and a different bank. With the static chain moved after the comparators in a copy of the offset deck, so that only the bank's own draws differ, the 16 comparator thresholds of a sample were equal on both netlists. The three rows then came to 0.1453 against 0.1512, 0.1537 against 0.1591 and 0.06691 against 0.06716 LSB, all within a tenth of their margins.
+- The mismatch samples are drawn again. AGAUSS takes its numbers in the order in which the subcircuits are expanded, and the bank, with 60 draws in place of 280, comes before the comparators in every deck. Every fixed seed therefore gives different comparators and a different bank. With the static chain moved after the comparators in a copy of the offset deck, so that only the bank's own draws differ, the 16 comparator thresholds of each of the 5 samples were equal on both netlists. The three rows then came to 0.1453 against 0.1512, 0.1537 against 0.1591 and 0.06691 against 0.06716 LSB, all within a tenth of their margins.
 
 Because a row that moves by more than a tenth of its margin keeps the old setting, signoff/fold_adc.toml still simulates Magic's netlist. To switch, `extracted = "build/extracted/folder_bank_merged.spice"` goes on the folder_bank [[cell]], and the Makefile targets that run signoff must depend on the merged netlist.
 
@@ -64,4 +64,4 @@ The Newton iterations hardly change, so the saving is the cost of each iteration
 
 ## Match of a given netlist
 
-signoff accepts the merged netlist through `extracted` on the folder_bank [[cell]], and its netgen run on it reports a unique match. That run compares connections and device classes only (`property parallel none`, no sizes), so a wrong `m`, W or junction would pass it. The tests in tests/test_merge_fingers.py hold the finger counts, the sizes and the per-side junctions.
+signoff accepts the merged netlist through `extracted` on the folder_bank [[cell]], and its netgen run on it reports a unique match. The netlists of that run carry connections and device classes but no sizes (`property parallel none`), so a wrong `m`, W or junction is not caught there. The tests in tests/test_merge_fingers.py hold the finger counts, the sizes and the per-side junctions.
