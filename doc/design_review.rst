@@ -233,7 +233,11 @@ far out-of-range inputs at both trim ends, an input held on a transition, sines 
        two. Another machine spent 336 CPU-minutes on the same work, which is about 150
        minutes on two cores, past the 120 minutes after which a CI run is void.
      - B
-     - @W1_FIX@
+     - CPU cut bench by bench with every row, corner, sample and fault kept: trtol 3 and a
+       1 ns maximum step in the whole-converter decks (ngspice forces trtol 1 with XSPICE
+       devices), no DC sweep and source stepping in the static chain, a shorter trim search,
+       a converter-loaded track_hold deck with a 50 ps step, and a model bench without its
+       nominal-device sine (doc/notes/ci-time.md).
      - ``.ci/run`` prints the CPU minutes and wall time of ``make test`` and keeps them
        in build/ci-time.txt; one run pinned to two cores (doc/notes/ci-time.md)
    * - W2

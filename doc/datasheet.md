@@ -146,17 +146,18 @@ give; the chain as one first-order lag on its bandwidth to the latch input; and 
 comparators with their offsets. model/fold_adc_model.sv adds the back end's own RTL.
 
 The model bench (benches/model.py) simulates the blocks at the corner through the run's
-netlist: the track_hold, clock_gen and bandwidth decks, a .noise run of the preamps and
-folder bank, and the offset bench's static chain ramp. The chain ramp runs twice, once
-with nominal devices and once with mismatch on and the fixed seed 11 in a header of its
-own, so the gated SNDR carries one mismatch draw of the transitions (crossings and fine
-comparator offsets, 0.19 LSB rms at tt). No file passes between benches.
+netlist: the track_hold deck, which also gives the switch timing, the bandwidth deck with a
+.noise run of the preamps and folder bank in the same deck, and the offset bench's static
+chain ramp with mismatch on and the fixed seed 11 in a header of its own. The gated SNDR
+therefore carries one mismatch draw of the transitions (crossings and fine comparator
+offsets, 0.19 LSB rms at tt). No file passes between benches. The model's sine runs with a
+1 ns step, and the long records below with 0.5 ns (0.01 dB apart on the same parameters).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | Row |
 |---|---|---|---|---|---|
 | SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 35.25 dB | 35.46 dB | 35.21 dB | 35.19 dB | model_sndr (at least 34 dB at the slow corners), model_sndr_stretch (36 dB, missed) |
 | ENOB, the same | 5.56 | 5.60 | 5.56 | 5.55 | |
-| SNDR with nominal devices | 37.29 dB | 36.97 dB | 37.21 dB | 37.32 dB | for information |
+| SNDR with nominal devices | 37.29 dB | 36.97 dB | 37.21 dB | 37.32 dB | for information, from the CI run of commit 7c9d4e3; no longer run in CI |
 | chain noise, input referred, an estimate from .noise | 0.015 LSB | 0.015 LSB | 0.012 LSB | 0.018 LSB | |
 | chain bandwidth to the latch input, the model's lag | 140 MHz | 111 MHz | 125 MHz | 161 MHz | |
 
