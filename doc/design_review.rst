@@ -237,7 +237,8 @@ far out-of-range inputs at both trim ends, an input held on a transition, sines 
        1 ns maximum step in the whole-converter decks (ngspice forces trtol 1 with XSPICE
        devices), no DC sweep and source stepping in the static chain, a shorter trim search,
        a converter-loaded track_hold deck with a 50 ps step, and a model bench without its
-       nominal-device sine (doc/notes/ci-time.md).
+       nominal-device sine (doc/notes/ci-time.md). Not met yet: the CI run of 0f803d8
+       took 91.7 minutes and 179.8 CPU-minutes pinned to two cores of its machine.
      - ``.ci/run`` prints the CPU minutes and wall time of ``make test`` and keeps them
        in build/ci-time.txt; one run pinned to two cores (doc/notes/ci-time.md)
    * - W2

@@ -38,11 +38,14 @@ DRC, LVS and its row folder_bandwidth at every corner (234 MHz at ss_hot, 14,003
 
 Two figures are missed and stand in signoff/pending: the hold gain error at 1.89 V and
 -40 C (a row of the project's own, after three recorded attempts), and the model's SNDR
-against the 36 dB stretch row (35.2 to 35.5 dB, which meets the 34 dB binding row). The
+against the 36 dB stretch row (35.2 to 35.4 dB, which meets the 34 dB binding row). The
 four planted faults (two in circuits, one in the layout, one in the logic) are caught.
 The table is written by `make results` (tools/results_table.py) from the run's
-spec/values.csv, here the CI run of `.ci/run` on a clean clone with an empty HOME, which
-took 52 minutes on 8 cores, over the 30-minute aim. The datasheet (doc/datasheet.md)
+spec/values.csv, here the CI run of `.ci/run` on a clean clone of commit 0f803d8 with an
+empty HOME, pinned to two cores (`taskset -c 0,1`). It took 91.7 minutes and 179.8
+CPU-minutes (build/ci-time.txt), over the 60 minutes that a two-core machine allows
+(doc/notes/ci-time.md), and the yardstick of that machine, the ramp bench at tt, took
+490.3 s of CPU. The datasheet (doc/datasheet.md)
 has the plots, the layout, the timing, the scan protocol and the trim procedure,
 doc/model-records.md the model's long records, doc/design_review.rst the reviews, and
 doc/notes/crossed-corners.md the runs at corners beyond the four locked ones.
@@ -61,11 +64,11 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | bandwidth | at least 100 MHz | 116.7 | ss_hot | schematic | met |
 | preamp_gain_min | at least 3.5 | 3.919 | ff_hot | schematic | met |
 | preamp_gain_max | at most 6 | 4.212 | ss_cold | schematic | met |
-| preamp_tail_margin | at least 0 mV | 37.21 | ss_hot temp=-40 vdd=1.71 | schematic | met |
+| preamp_tail_margin | at least 0 mV | 37.13 | ss_hot temp=-40 vdd=1.71 | schematic | met |
 | offset_sigma | at most 0.3 LSB | 0.1457 | tt, mean of 20 samples | schematic | met |
 | trimmed_full_scale | -0.5 to 0.5 LSB | 0.367 | ff_hot temp=85 vdd=1.71 | schematic | met |
-| model_sndr | at least 34 dB | 35.21 | ss_cold | schematic | met |
-| model_sndr_stretch (stretch) | at least 36 dB | 35.19 | ff_hot | schematic | missed |
+| model_sndr | at least 34 dB | 35.22 | ss_cold | schematic | met |
+| model_sndr_stretch (stretch) | at least 36 dB | 35.22 | ss_cold | schematic | missed |
 | model_agreement | at most 1 LSB | 0 | tt | schematic | met |
 | scan_readout | at most 0 bits | 0 | tt | schematic | met |
 | backend_bench | at most 0 tests | 0 | tt | configured | met |
@@ -77,13 +80,13 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | ramp_mismatch_code_error | at most 1 LSB | 0 | tt sample 1 | schematic | met |
 | ramp_mismatch_missing_codes | at most 0 codes | 0 | tt sample 1 | schematic | met |
 | transition_offset | at most 0.3 LSB | 0.1571 | tt, mean of 20 samples | schematic | met |
-| comparator_input_offset | at most 0.1 LSB | 0.06702 | tt, mean of 20 samples | schematic | met |
+| comparator_input_offset | at most 0.1 LSB | 0.06705 | tt, mean of 20 samples | schematic | met |
 | latch_bandwidth | at least 100 MHz | 110.9 | ss_hot | schematic | met |
 | trimmed_full_scale_offset | -0.5 to 0.5 LSB | 0.062 | tt | schematic | met |
-| hold_gain_error | -0.3 to 0.3 % | 0.2002 | tt | schematic | met |
-| hold_gain_error_cold_high_supply | -0.3 to 0.3 % | 0.8505 | ff_hot temp=-40 vdd=1.89 | schematic | missed |
-| hold_settling | at most 0.25 LSB | 0.1618 | ss_hot | schematic | met |
-| hold_time_constant | at most 900 ps | 418.4 | ss_hot | schematic | met |
+| hold_gain_error | -0.3 to 0.3 % | 0.2893 | tt | schematic | met |
+| hold_gain_error_cold_high_supply | -0.3 to 0.3 % | 1.04 | ff_hot temp=-40 vdd=1.89 | schematic | missed |
+| hold_settling | at most 0.25 LSB | 0.1838 | ss_hot | schematic | met |
+| hold_time_constant | at most 900 ps | 422.4 | ss_hot | schematic | met |
 | comparator_metastable_fine | at least 1 | 1 | tt | schematic | met |
 | comparator_metastable_coarse | at least 1 | 1 | tt | schematic | met |
 | switch_close_margin | at least 500 ps | 605.8 | ff_hot | schematic | met |
@@ -95,9 +98,10 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | Command | What it does |
 |---|---|
 | `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It takes about 17 minutes on two cores. |
-| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It takes about 52 minutes on 8 cores (335 CPU-minutes). |
+| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It took 91.7 minutes pinned to two cores (179.8 CPU-minutes) in the last CI run; .ci/run prints both figures last and keeps them in build/ci-time.txt. |
 | `make results` | Rewrites the table above from the last `signoff run`. |
 | `make layout` | Draws the folder bank into build/layout/folder_bank.gds. |
+| `make merged` | Writes Magic's extraction of the folder bank with its fingers merged (build/extracted/folder_bank_merged.spice), which CI does not use yet (doc/notes/folder-bank-merged-fingers.md). |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of benches/crossed/corners.toml, outside CI. |
 | `make records` | Runs the model's long records outside CI (linearity from a 1/64 LSB ramp, SNDR up to 50 MHz at tt, ss_hot and ss_cold) and rewrites doc/model-records.md and its plots. |
 | `make plots` | Redraws the plots of the datasheet from the last `signoff run`. |

@@ -7,8 +7,8 @@ is drawn, and a synthesised back end. It
 draws 10.4 mW from VDD in its analog part at tt, and the back end about 0.6 mW more.
 
 Every figure below comes from `signoff run signoff/fold_adc.toml` (or
-`signoff/folder_bank.toml` where named) in the CI run of the commit that carries this
-page, unless another run is named. The folder bank is drawn by layout/folder_bank.py and
+`signoff/folder_bank.toml` where named) in the CI run of commit 0f803d8 (`.ci/run` on a
+clean clone, pinned to two cores), unless another run is named. The folder bank is drawn by layout/folder_bank.py and
 extracted by Magic with capacitance only, and that netlist replaces its schematic in every
 bench. All other blocks are simulated from their schematics with estimated wire loads, so
 the transistor figures are "schematic, folder bank extracted". The run's report labels
@@ -67,7 +67,7 @@ and COARSE0..COARSE5, which the back end (rtl/backend.sv) registers.
 | fine comparator decision, 1 mV | 305 ps | 434 ps at ss_cold | comparator bench |
 | coarse comparator decision, 1 mV | 328 ps | 565 ps at ss_cold | comparator bench |
 | track time at 100 MS/s | 4.38 ns | 4.22 ns at ss_hot | clock_gen bench |
-| track time constant, from the tail of a full-scale step | 305 ps | 418 ps at ss_hot | track_hold bench, row hold_time_constant |
+| track time constant, from the tail of a full-scale step | 310 ps | 422 ps at ss_hot | track_hold bench, row hold_time_constant |
 | latency | 2 cycles | | rtl/backend.sv |
 
 ```
@@ -104,12 +104,12 @@ the steepest point of the 4.81 MHz sine at tt.
 | bandwidth, preamp input to the fine comparator's latch input | 110.9 MHz (ss_hot), 125.0 MHz (ss_cold) | slow corners | latch_bandwidth |
 | folder bank alone, preamp output to fine output | 234 MHz (ss_hot) to 382 MHz (ff_hot) | every corner | folder_bandwidth (`signoff/folder_bank.toml`) |
 | preamp gain | 3.92 to 4.21 | every corner | preamp_gain_min, preamp_gain_max |
-| preamp tail margin at 1.71 V, -40 C | 37.2 mV at ss | every process | preamp_tail_margin |
+| preamp tail margin at 1.71 V, -40 C | 37.1 mV at ss | every process | preamp_tail_margin |
 | trimmed full-scale error | -0.32 to +0.37 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
 | trimmed full-scale error, 0.3 LSB offset at both ends | 0.06 LSB | tt | trimmed_full_scale_offset |
-| hold gain error | -0.20 to +0.20 % | every corner | hold_gain_error |
-| hold gain error at 1.89 V, -40 C | +0.60 % (ss), +0.85 % (ff), over the 0.3 % limit | ss_cold, ff_hot | hold_gain_error_cold_high_supply, in signoff/pending |
-| full-scale step, held error after one track phase | 0.16 LSB at ss_hot | every corner | hold_settling |
+| hold gain error, read at the comparator edge with the converter's comparators on the clock | -0.16 to +0.29 % | every corner | hold_gain_error |
+| hold gain error at 1.89 V, -40 C | +0.69 % (ss), +1.04 % (ff), over the 0.3 % limit | ss_cold, ff_hot | hold_gain_error_cold_high_supply, in signoff/pending |
+| full-scale step, held error at the comparator edge after one track phase | 0.18 LSB at ss_hot | every corner | hold_settling |
 
 ### Offset
 
@@ -155,8 +155,8 @@ offsets, 0.19 LSB rms at tt). No file passes between benches. The model's sine r
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | Row |
 |---|---|---|---|---|---|
-| SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 35.25 dB | 35.46 dB | 35.21 dB | 35.19 dB | model_sndr (at least 34 dB at the slow corners), model_sndr_stretch (36 dB, missed) |
-| ENOB, the same | 5.56 | 5.60 | 5.56 | 5.55 | |
+| SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 35.23 dB | 35.42 dB | 35.22 dB | 35.29 dB | model_sndr (at least 34 dB at the slow corners), model_sndr_stretch (36 dB, missed) |
+| ENOB, the same | 5.56 | 5.59 | 5.56 | 5.57 | |
 | SNDR with nominal devices | 37.29 dB | 36.97 dB | 37.21 dB | 37.32 dB | for information, from the CI run of commit 7c9d4e3; no longer run in CI |
 | chain noise, input referred, an estimate from .noise | 0.015 LSB | 0.015 LSB | 0.012 LSB | 0.018 LSB | |
 | chain bandwidth to the latch input, the model's lag | 140 MHz | 111 MHz | 125 MHz | 161 MHz | |
