@@ -97,7 +97,7 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It takes about 17 minutes on two cores. |
+| `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It took 8.5 minutes pinned to two cores in a fresh clone with an empty HOME. |
 | `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It took 91.7 minutes pinned to two cores (179.8 CPU-minutes) in the last CI run; .ci/run prints both figures last and keeps them in build/ci-time.txt. |
 | `make results` | Rewrites the table above from the last `signoff run`. |
 | `make layout` | Draws the folder bank into build/layout/folder_bank.gds. |
