@@ -68,5 +68,5 @@ Drawn as Magic extracts it, the preamp array adds about 1,214 transistors (1,340
 ## Not taken
 
 - The merged folder bank (above): about 13 % of every whole-converter run and more of the static chain, once a redraw of the fixed-seed samples is accepted or avoided.
-- `.options bypass=1` cut the step bench at tt from 123.4 to 106.7 s with the same codes (11,424 against 11,217 iterations), but it was not compared on the held values and fine signals, so it is not used.
+- `.options bypass=1` cut the step bench at tt from 123.4 to 106.7 s with the same codes (11,424 against 11,217 iterations). On the ramp at tt (the CI run's deck of 0f803d8, run again with more nodes saved, one core each) it cut the transient from 349.8 to 294.1 s with 37,839 against 37,708 iterations and the same 64 codes. The held differential, the fine signals and the coarse preamp outputs before every falling CLK edge moved by at most 0.027, 0.029 and 0.025 LSB, and the power by 0.002 mW, as judged in transient-speed.md. It was found after the CI run and has not been run at the other corners or in the static chain benches, so it is not used yet.
 - trtol 5 and 7, Gear integration, a 2 ns maximum step, looser vntol and abstol, and slower input edges (transient-speed.md).
