@@ -132,7 +132,8 @@ of 5 sigma of each cell (plus or minus 17 mV for the fine cell, 66 mV for the co
 ![Fine signals at tt](plots/fine_signals_tt.png)
 
 The plots are written by `make plots` (tools/plots.py) from the waveform tables of the
-run above: the ramp and sine at tt, and sample 1 of the offset bench's mismatch run.
+CI run of commit 0f803d8: the ramp and sine at tt, and sample 1 of the offset bench's
+mismatch run (schematic, folder bank extracted).
 
 ## Model
 
@@ -178,7 +179,8 @@ input through the low-frequency gain) and of kT/C.
 ### Long records
 
 `make records` runs the model at tt, ss_hot and ss_cold outside CI, on the same mismatch
-draw, and writes doc/model-records.md. SNDR stays within 0.1 dB of its 4.81 MHz figure up
+draw, and writes doc/model-records.md. The page was last written with the model bench of
+commit 7c9d4e3 and has not been run again since the block runs changed. SNDR stays within 0.1 dB of its 4.81 MHz figure up
 to 50 MHz at every corner run, and the largest INL is 0.48 LSB and the largest DNL 0.31 LSB
 (tt, 1/64 LSB ramp).
 
