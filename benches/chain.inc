@@ -1,5 +1,6 @@
 * Harness of the static chain for the offset, bandwidth, preamp and trim benches.
 * The including deck drives the preamp inputs vinp and vinn and the pins trim0 to trim4.
+.include ../spice/preamp_array.spice
 .include ../spice/static_chain.spice
 
 * SUPPLIES AND REFERENCES

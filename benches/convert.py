@@ -4,6 +4,7 @@ import resource
 import sys
 
 import codes
+import kickback
 import model
 from spice_session import SpiceError, run_batch, signoff_environment
 
@@ -94,6 +95,7 @@ def converter_deck(title, header, netlist, period, stimulus, stop, saved, table,
     return f"""{title}
 .include {header}
 .include {netlist}
+.include {os.path.join(ROOT, "spice", "preamp_array.spice")}
 .include {os.path.join(ROOT, "spice", "static_chain.spice")}
 .include {os.path.join(ROOT, "spice", "fold_adc.spice")}
 .param period={period:.4g}
@@ -151,6 +153,16 @@ def main(argv):
     except codes.MeasurementError as error:
         print(f"convert.py: {error}", file=sys.stderr)
         return 1
+    # COARSE COMPARATOR KICKBACK
+    # The static chain alone, at a DC input, so it costs a fraction of the conversion.
+    if name == "step":
+        before = children_cpu()
+        try:
+            figures.update(kickback.measure(os.path.join(folder, "kickback"), header, netlist, vdd))
+        except (SpiceError, codes.MeasurementError, OSError) as error:
+            print(f"convert.py: {error}", file=sys.stderr)
+            return 1
+        figures["kickback_cpu_seconds"] = round(children_cpu() - before, 1)
     # MODEL ON THE SAME RAMP
     # At the typical corner with nominal devices, from block runs of this bench's own.
     if name == "ramp" and os.environ.get("SIGNOFF_CORNER") == "tt" and not mismatched(header):
@@ -161,10 +173,14 @@ def main(argv):
             print(f"convert.py: {error}", file=sys.stderr)
             return 1
     figures.update(counts)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_seconds"] = round(usage.ru_utime + usage.ru_stime, 1)
+    figures["cpu_seconds"] = round(children_cpu(), 1)
     codes.print_figures(figures)
     return 0
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def mismatched(header):

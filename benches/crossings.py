@@ -61,6 +61,29 @@ def crossing_list(table):
     return found
 
 
+def end_crossings(table):
+    """Errors in LSB of the crossings of preamps 0 and 16, the coarse thresholds at x = 0
+    and x = 64, from columns p0 and p16 (differential outputs) against v(d)."""
+    xs = [(vd - FULL_SCALE_LOW) / LSB for vd in column(table, "v(d)")]
+    if xs != sorted(xs):
+        raise MeasurementError("the sweep is not monotonic")
+    errors = []
+    for name, ideal in (("p0", 0), ("p16", 64)):
+        near = [(x, up) for x, up in zero_crossings(xs, column(table, name)) if abs(x - ideal) <= WINDOW]
+        if len(near) != 1:
+            raise MeasurementError(f"{name} has {len(near)} crossings near x = {ideal}")
+        if not near[0][1]:
+            raise MeasurementError(f"{name} crosses x = {ideal} the wrong way")
+        errors.append(near[0][0] - ideal)
+    return errors
+
+
+def end_figures(errors):
+    low, high = errors
+    return {"end_crossing_low_lsb": low, "end_crossing_high_lsb": high,
+            "end_crossing_max_lsb": max(abs(low), abs(high))}
+
+
 def crossing_errors(table):
     return [error for _, _, error, _ in crossing_list(table)]
 

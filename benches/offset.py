@@ -9,8 +9,8 @@ from spice_session import SpiceError, signoff_environment, start
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIGNALS = crossings.SIGNALS
 PREAMPS = 17
-WINDOW = 0.025           # V each side of zero in which every comparator must flip
-STEPS = 8                # bisection steps, 0.2 mV
+WINDOW = 0.05            # V each side of zero in which every comparator must flip
+STEPS = 9                # bisection steps, 0.2 mV
 SOURCE_OHMS = 1500       # about the ring's output resistance
 READ_AT = 3.5e-9         # 3 ns into the first evaluation
 
@@ -149,6 +149,11 @@ def main():
 
     figures = crossings.figures([error for _, _, error, _ in found])
     figures.update(crossings.transition_figures(found, offsets))
+    try:
+        figures.update(crossings.end_figures(crossings.end_crossings(preamps)))
+    except MeasurementError as error:
+        print(f"offset.py: {error}", file=sys.stderr)
+        return 1
     figures["fine_common_mode_v"] = fine_cm
     usage = resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_seconds"] = round(usage.ru_utime + usage.ru_stime, 1)

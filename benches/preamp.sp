@@ -55,29 +55,46 @@ echo "gain_max = $&gain_max"
 * HEADROOM AT BOTH ENDS
 * Each operating point opens a plot of its own, so the margins are carried in variables.
 * An input device counts only while it carries more than a tenth of its current; an idle
-* one gets 1 V added so that it never sets the minimum.
+* one gets 1 V added so that it never sets the minimum. The dummies are kept apart: at the
+* far end of the range their low side carries the step pairs' current as well, which puts
+* their input devices in triode 70 to 80 LSB from their crossings.
 set tail_margin = 1
 set input_margin = 1
+set dummy_margin = 1
 foreach end -0.5 0.5
   alter vdiff dc = $end
   op
   let tail_margin = $tail_margin
   let input_margin = $input_margin
-  foreach stage pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 pre16 dummy_low0 dummy_low1 dummy_high0 dummy_high1
-    let tail_margin = min(tail_margin, v(xchain.x{$stage}.tail_a) - @m.xchain.x{$stage}.xtail_a.msky130_fd_pr__nfet_01v8[vdsat])
-    let tail_margin = min(tail_margin, v(xchain.x{$stage}.tail_b) - @m.xchain.x{$stage}.xtail_b.msky130_fd_pr__nfet_01v8[vdsat])
+  let dummy_margin = $dummy_margin
+  foreach stage pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10 pre11 pre12 pre13 pre14 pre15 pre16
+    let tail_margin = min(tail_margin, v(xchain.xpreamps.x{$stage}.tail_a) - @m.xchain.xpreamps.x{$stage}.xtail_a.msky130_fd_pr__nfet_01v8[vdsat])
+    let tail_margin = min(tail_margin, v(xchain.xpreamps.x{$stage}.tail_b) - @m.xchain.xpreamps.x{$stage}.xtail_b.msky130_fd_pr__nfet_01v8[vdsat])
     foreach device inp refp inn refn
-      let margin = @m.xchain.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xchain.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let idle = @m.xchain.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[id] lt 2.5e-6
+      let margin = @m.xchain.xpreamps.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xchain.xpreamps.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let idle = @m.xchain.xpreamps.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[id] lt 2.5e-6
       let input_margin = min(input_margin, margin + idle)
+    end
+  end
+  foreach stage dummy_low0 dummy_low1 dummy_high0 dummy_high1
+    foreach tail tail_a tail_b step_a step_b
+      let tail_margin = min(tail_margin, v(xchain.xpreamps.x{$stage}.{$tail}) - @m.xchain.xpreamps.x{$stage}.x{$tail}.msky130_fd_pr__nfet_01v8[vdsat])
+    end
+    foreach device inp refp inn refn step_inp step_refp step_inn step_refn
+      let margin = @m.xchain.xpreamps.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xchain.xpreamps.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let idle = @m.xchain.xpreamps.x{$stage}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[id] lt 2.5e-6
+      let dummy_margin = min(dummy_margin, margin + idle)
     end
   end
   set tail_margin = $&tail_margin
   set input_margin = $&input_margin
+  set dummy_margin = $&dummy_margin
 end
 let tail_margin_mv = $tail_margin * 1000
 let input_margin_mv = $input_margin * 1000
+let dummy_input_margin_mv = $dummy_margin * 1000
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "input_margin_mv = $&input_margin_mv"
+echo "dummy_input_margin_mv = $&dummy_input_margin_mv"
 .endc
 .end

@@ -11,6 +11,9 @@ TRIM_TEMP = 27
 CODES = 32
 READ_AT = 8.5e-9         # after the first evaluation at 7 ns
 RESOLUTION = 0.01        # LSB, transition search
+WINDOW = 0.0375          # LSB, first window around a guess: two conversions
+TRIM_STEP = 0.0335       # LSB, move of each end transition for one trim code at tt
+END_CODES = (0, 16, 31)
 
 BODY = """
 * Reduced converter: the static chain, the track-and-hold with its clocks, and the
@@ -134,20 +137,82 @@ class Trim:
         code_high = first_code(high_end, guess=code_low)
         return code_low, code_high, (code_low + code_high + 1) // 2
 
-    def transition(self, bit, below, above, rising):
-        """Input x at which fine bit t_1 (bit 0) or t_15 (bit 1) flips, by bisection. An end of
-        the range is converted only if the bisection never moved off it."""
+    def transition(self, bit, below, above, rising, guess=None):
+        """Input x between below and above at which fine bit t_1 (bit 0) or t_15 (bit 1) flips,
+        by bisection. An end of a window is converted only if the bisection never moved off it.
+        With a guess the first window is WINDOW wide around it. If the transition lies outside,
+        the window moves past that end, twice as far each time, until it holds the transition,
+        and is bisected again."""
+        def flipped(x):
+            return self.latches(x)[bit] == rising
+
+        def missing():
+            return SpiceError(f"no transition of t_{1 if bit == 0 else 15} between x = {below} and {above}")
+
         low, high = below, above
-        while high - low > RESOLUTION:
-            middle = (low + high) / 2
-            if self.latches(middle)[bit] == rising:
-                high = middle
+        if guess is not None:
+            low = min(max(guess - WINDOW / 2, below), above - WINDOW)
+            high = low + WINDOW
+        low_known = high_known = False
+        step = WINDOW
+        while True:
+            while high - low > RESOLUTION:
+                middle = (low + high) / 2
+                if flipped(middle):
+                    high, high_known = middle, True
+                else:
+                    low, low_known = middle, True
+
+            if not low_known and flipped(low):
+                while True:
+                    if low == below:
+                        raise missing()
+                    high, low = low, max(low - step, below)
+                    step *= 2
+                    if not flipped(low):
+                        break
+            elif not high_known and not flipped(high):
+                while True:
+                    if high == above:
+                        raise missing()
+                    low, high = high, min(high + step, above)
+                    step *= 2
+                    if flipped(high):
+                        break
             else:
-                low = middle
-        if (low == below and self.latches(below)[bit] == rising
-                or high == above and self.latches(above)[bit] != rising):
-            raise SpiceError(f"no transition of t_{1 if bit == 0 else 15} between x = {below} and {above}")
-        return (low + high) / 2
+                return (low + high) / 2
+            low_known = high_known = True
+
+    def end_errors(self, code_low):
+        """Errors in LSB of the first and last transitions from x = 1 and x = 63 at each of
+        END_CODES, at the conditions of the session."""
+        # The search leaves the first transition just below x = 1 at code_low, and each code
+        # moves it by about TRIM_STEP. The chain is symmetric about mid scale, so the last
+        # transition is looked for at the mirror of the first. A guess only sets where the
+        # bisection starts, so a poor one costs conversions and never moves the result.
+        found = {}
+        for code in sorted(END_CODES, key=lambda code: abs(code - code_low)):
+            if not found:
+                guess = 1.0 - TRIM_STEP * (code - code_low + 0.5)
+            else:
+                near = min(found, key=lambda measured: abs(measured - code))
+                far = max(found, key=lambda measured: abs(measured - near))
+                slope = -TRIM_STEP if far == near else (found[far][0] - found[near][0]) / (far - near)
+                guess = found[near][0] + slope * (code - near)
+            self.set_code(code)
+            first = self.transition(0, 0.0, 2.0, rising=True, guess=guess)
+            last = self.transition(1, 62.0, 64.0, rising=False, guess=64.0 - first)
+            found[code] = first, last
+        return {code: (first - 1.0, last - 63.0) for code, (first, last) in sorted(found.items())}
+
+
+def measures_ends(offset, vdd, temp):
+    """Whether this run also measures the end transitions across the trim range."""
+    # The end transitions are measured at the trim conditions, so every run would print the
+    # same. Only the plain part at tt prints them, in its one run below both the trim supply
+    # and temperature (1.71 V and -40 C in trimmed_full_scale). No run is at 27 C.
+    return (os.environ.get("SIGNOFF_CORNER") == "tt" and offset == 0
+            and vdd < TRIM_VDD and temp < TRIM_TEMP)
 
 
 def deck(header, netlist):
@@ -168,6 +233,7 @@ def main(argv):
         trim = Trim(session, offset)
         trim.conditions(TRIM_VDD, TRIM_TEMP)
         code_low, code_high, code = trim.search()
+        ends = trim.end_errors(code_low) if measures_ends(offset, vdd, temp) else {}
         trim.conditions(vdd, temp)
         trim.set_code(code)
         first = trim.transition(0, 0.0, 2.0, rising=True)
@@ -182,6 +248,9 @@ def main(argv):
     print(f"first_transition_lsb = {first:.3f}")
     print(f"last_transition_lsb = {last:.3f}")
     print(f"full_scale_error_lsb = {last - first - 62:.3f}")
+    for end_code, (first_error, last_error) in ends.items():
+        print(f"end_first_code{end_code}_lsb = {first_error:.3f}")
+        print(f"end_last_code{end_code}_lsb = {last_error:.3f}")
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 

@@ -334,3 +334,52 @@ finding below is carried by the step that draws it.
      - A row met before a drawing must be met after it. Only a row never met may stand as
        pending after three attempts.
      - every met row in CI
+
+Review of offset averaging
+--------------------------
+
+The plan to average the preamp offsets with resistors between neighbouring outputs was
+read with a resistive model of the 21 outputs. Each finding changed the plan, and each is
+covered by a run of the built network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 6 30 18
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - A1
+     - Dummies on the end taps cross at x = 0 and 64 like the end preamps, so at x = 0
+       the network pulls P0 up by more than 2 LSB whatever the resistors, and the best
+       outer resistors still leave about 0.8 LSB on transitions 1 to 16: code 18 and 45
+       missing, the trim out of range, UNDER raised at the code-0 centre.
+     - B
+     - Dummies that cross outside the range (at -4 and -12, 68 and 76), each a preamp on
+       the end taps plus a pair set between the end tap and a tap one or three steps in,
+       with the step set's tail current put back by PMOS sources; two sized outer
+       resistors and a shunt across the outer dummy as the termination.
+     - ``offset`` bench rows nominal_transition_error and end_crossing_error at every
+       corner; the trim bench's end transitions at codes 0, 16 and 31 (tt); ramp and trim
+       rows
+   * - A2
+     - The neighbours at 4 and 8 LSB are on the curved part of their transfer, so the
+       gain inside the network is 0.75 to 0.9 of a lone preamp's and falls under 3.5 at
+       ss_cold; a longer load to make it up pushes the upper input pairs of a saturated
+       preamp at ss_hot and 1.71 V toward triode.
+     - B
+     - R_A = R_L, which loses less gain, and loads 3 % longer; the preamp bench prints the
+       preamps' and the dummies' input margins apart.
+     - ``preamp`` rows preamp_gain_min and preamp_gain_max at every corner, input_margin_mv
+       at ss_hot; ``bandwidth`` rows bandwidth and latch_bandwidth
+   * - A3
+     - The network dilutes the ladder fault (segment 5 doubled), so it would no longer fail
+       model_sndr and the faults check would fail.
+     - B
+     - Every fault runs again with the network. The circuit fault that must move a figure
+       of the model is now a fine comparator input device drawn narrow, a slip that moves
+       every transition and that the network, which sits before the comparators, cannot
+       dilute.
+     - the faults check: comparator_input_narrow fails model_sndr at both slow corners

@@ -90,3 +90,44 @@ def test_missing_signal_fails(tmp_path):
 
 def test_garbled_file_fails():
     assert crossings.main([os.path.join(CASES, "codes_text_in_number.txt")]) == 1
+
+
+def preamp_sweep(low_shift, high_shift, gain=0.06, swap=False, step=0.2):
+    """Columns v(d), p0 and p16 of linear preamps crossing at low_shift and 64 + high_shift."""
+    table = {"v(d)": [], "p0": [], "p16": []}
+    for n in range(int(68 / step) + 1):
+        x = -2 + n * step
+        table["v(d)"].append(x * codes.LSB - 0.5)
+        table["p0"].append(gain * (x - low_shift) * (-1 if swap else 1))
+        table["p16"].append(gain * (x - 64 - high_shift))
+    return table
+
+
+def test_end_crossings_known_shifts():
+    low, high = crossings.end_crossings(preamp_sweep(0.13, -0.21))
+    assert low == pytest.approx(0.13, abs=1e-6)
+    assert high == pytest.approx(-0.21, abs=1e-6)
+    result = crossings.end_figures([low, high])
+    assert result["end_crossing_max_lsb"] == pytest.approx(0.21, abs=1e-6)
+
+
+def test_end_figures_pick_the_worst_in_both_orders():
+    assert crossings.end_figures([0.3, -0.1])["end_crossing_max_lsb"] == pytest.approx(0.3)
+    assert crossings.end_figures([0.1, -0.3])["end_crossing_max_lsb"] == pytest.approx(0.3)
+
+
+def test_end_crossing_the_wrong_way_fails():
+    with pytest.raises(codes.MeasurementError):
+        crossings.end_crossings(preamp_sweep(0.0, 0.0, swap=True))
+
+
+def test_end_crossing_missing_column_fails():
+    table = preamp_sweep(0.0, 0.0)
+    del table["p16"]
+    with pytest.raises(codes.MeasurementError):
+        crossings.end_crossings(table)
+
+
+def test_end_crossing_out_of_window_fails():
+    with pytest.raises(codes.MeasurementError):
+        crossings.end_crossings(preamp_sweep(2.5, 0.0))

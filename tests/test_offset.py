@@ -115,8 +115,13 @@ def test_search_step_count():
     assert len(calls) == 2 + offset.STEPS
 
 
-def test_offset_beyond_window_fails():
+def test_offset_of_thirty_millivolts_is_found():
     decide, _ = bank([0.0] * 15 + [0.03])
+    assert offset.thresholds(decide)[15] == pytest.approx(0.03, abs=offset.WINDOW / 2 ** offset.STEPS)
+
+
+def test_offset_beyond_window_fails():
+    decide, _ = bank([0.0] * 15 + [0.06])
     with pytest.raises(codes.MeasurementError, match=r"comparators \[15\] do not flip"):
         offset.thresholds(decide)
 

@@ -270,6 +270,12 @@ search took code 20 at tt, 17 at ss_hot and 23 at ff_hot in the run above. With 
 offset at both ends the two searches balance, and the full-scale error stays at 0.06 LSB
 for an offset of 0.3 LSB (trim_offset bench, tt).
 
+At tt the trim bench also measures the first and last transitions at trim codes 0, 16
+and 31, at 27 C and 1.8 V, and prints their errors from x = 1 and x = 63
+(end_first_code0_lsb to end_last_code31_lsb). They show the end termination of the
+preamp array at both ends of the trim range, and hold no row. Each transition is found
+to 0.01 LSB, so the two ends of a symmetric chain can differ by that much.
+
 ## Not yet covered
 
 - The hold gain error is over its 0.3 % limit at 1.89 V and -40 C
