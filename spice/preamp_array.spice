@@ -13,7 +13,7 @@ xneut_p OUTP INP sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ about 9 fF
 xneut_n OUTN INN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * STEP PAIRS
-* Identical pairs between the end taps and the taps one or two steps in give exactly the
+* Identical pairs between the end taps and the taps one or three steps in give exactly the
 * output a preamp has 4 or 12 LSB past its crossing, so the dummy crosses at -4 or -12 (68 or 76)
 * at every temperature. They sit on the ladder only and add no load to the hold capacitors.
 xstep_inp OUTN STEPP step_a VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.35 nf=6 ad=6.16 as=8.36 pd=45.2 ps=60.3
@@ -108,7 +108,10 @@ xavg_p15p P15P P16P VSS sky130_fd_pr__res_high_po w=1.41 l=31
 xavg_p15n P15N P16N VSS sky130_fd_pr__res_high_po w=1.41 l=31
 
 * END TERMINATION
-* Sized over -40 to 85 C so that the end preamps see the array as if it went on.
+* Sized over -40 to 85 C so that the end preamps see the array as if it went on: 0.61 R_L
+* to the inner dummy, 1.6 R_L between the dummies and 10.5 R_L across the outer one. The outer
+* dummy at -12 rather than -8 took the worst end transition in the sizing sweep (R_A = R_L/2)
+* from 0.15 to 0.12 LSB.
 xend_low1_low0p low1P low0P VSS sky130_fd_pr__res_high_po w=1.41 l=50.5
 xend_low1_low0n low1N low0N VSS sky130_fd_pr__res_high_po w=1.41 l=50.5
 xend_low0_p0p low0P P0P VSS sky130_fd_pr__res_high_po w=1.41 l=18.7

@@ -9,19 +9,24 @@ outside. Production test trims the full scale on five pins and reads the raw com
 states through a scan mode.
 
 ```
- VINP/VINN -> track_hold -> 21 preamps (17 + 2 dummies at each end) -> folder_bank -> 16 fine comparators --+
-                                ^ taps        |                       (4 folders,                           +--> backend -> CODE[5:0]
- VREFT/VREFB -> ladder + 5-bit trim DAC -------+                        ring by 4)                           |     OVER UNDER SCAN_OUT
-                                              preamps at x = 0, 8, 24, 40, 56, 64 -> 6 coarse comparators --+
+ VINP/VINN -> track_hold -> preamp_array ---------------------------> folder_bank -> 16 fine comparators --+
+                             17 preamps, 2 extrapolating dummies      (4 folders,                           +--> backend -> CODE[5:0]
+                             at each end, averaging network R_A       ring by 4)                           |     OVER UNDER SCAN_OUT
+                                ^ taps        |                                                             |
+ VREFT/VREFB -> ladder + 5-bit trim DAC -------+   preamps at x = 0, 8, 24, 40, 56, 64 -> 6 coarse comparators --+
  CLK -> clock_gen -> T/H phases, comparator clock          IBIAS -> bias -> preamp tails (dVGS/R cell), folders, DAC
 ```
 
 The track-and-hold holds while CLK is high. The comparators evaluate on the falling edge
 of CLK, and the switches close again four gate delays later. The preamp tails come from an
-open-loop dVGS/R cell, so the preamp gain is a ratio of two res_high_po resistors and
-stays near 4.2 over process, supply and temperature. Four cross-coupled folders fold
-four times each, and a resistive ring interpolates by 4 between them, wrapping from F3
-to the inverted F0, to give 16 fine signals. The back end decodes the cyclic
+open-loop dVGS/R cell, so the preamp gain is a ratio of two res_high_po resistors. A
+res_high_po resistor equal to the load joins each pair of neighbouring preamp outputs, so
+each crossing averages the offsets of its neighbours. The dummies at the ends cross at
+x = -4 and -12 (68 and 76), each with a second pair set between the end tap and a tap
+further in, and two sized resistors and a shunt terminate the network, so that the end
+preamps see it as if it went on. Inside the network the gain at a crossing is 3.67 to 3.95.
+Four cross-coupled folders fold four times each, and a resistive ring interpolates by 4
+between them, wrapping from F3 to the inverted F0, to give 16 fine signals. The back end decodes the cyclic
 thermometer code with bubble correction and aligns it with the coarse comparators.
 
 ## Results
@@ -34,18 +39,23 @@ transistor rows, because those other blocks are schematics, and for the model ro
 parameters come from block simulations of the same netlists; "configured" for the back
 end's rows, which run its RTL in Icarus and its routed layout from the OpenROAD flow. The
 drawn folder bank has a configuration of its own, signoff/folder_bank.toml, which passes
-DRC, LVS and its row folder_bandwidth at every corner (234 MHz at ss_hot, 14,003 um2).
+DRC, LVS and its row folder_bandwidth at every corner (244 MHz at ss_hot, 14,003 um2).
 
-Two figures are missed and stand in signoff/pending: the hold gain error at 1.89 V and
--40 C (a row of the project's own, after three recorded attempts), and the model's SNDR
-against the 36 dB stretch row (35.2 to 35.4 dB, which meets the 34 dB binding row). The
-four planted faults (two in circuits, one in the layout, one in the logic) are caught.
+Two figures are missed and stand in signoff/pending, each after three recorded attempts:
+the hold gain error at 1.89 V and -40 C, and the largest static transition error with
+nominal devices at mid trim (0.115 LSB at ff_hot and 0.110 LSB at ss_hot against 0.1 LSB;
+the chain read 0.109 and 0.095 LSB there before the averaging network, from the trim DAC's
+mid code and the ring's interpolation pattern). Both are rows of the project's own. The
+model's SNDR meets the 36 dB stretch row on its fixed mismatch draw (36.69 to 37.05 dB).
+Of the five planted faults (three in circuits, one in the layout, one in the logic) four
+are caught; the ladder fault is no longer caught by model_sndr, because the averaging
+network spreads the crossings it moves, and is listed in signoff/pending.
 The table is written by `make results` (tools/results_table.py) from the run's
-spec/values.csv, here the CI run of `.ci/run` on a clean clone of commit 0f803d8 with an
-empty HOME, pinned to two cores (`taskset -c 0,1`). It took 91.7 minutes and 179.8
+spec/values.csv, here the CI run of `.ci/run` on a clean clone of commit 6532bff with an
+empty HOME, pinned to two cores (`taskset -c 0,1`). It took 85.4 minutes and 166.8
 CPU-minutes (build/ci-time.txt), over the 60 minutes that a two-core machine allows
 (doc/notes/ci-time.md), and the yardstick of that machine, the ramp bench at tt, took
-490.3 s of CPU. The datasheet (doc/datasheet.md)
+466.5 s of CPU. The datasheet (doc/datasheet.md)
 has the plots, the layout, the timing, the scan protocol and the trim procedure,
 doc/model-records.md the model's long records, doc/design_review.rst the reviews, and
 doc/notes/crossed-corners.md the runs at corners beyond the four locked ones.
@@ -60,15 +70,15 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | ramp125_code_error (stretch) | at most 1 LSB | 0 | tt | schematic | met |
 | ramp125_missing_codes (stretch) | at most 0 codes | 0 | tt | schematic | met |
 | sine_code_error | at most 1 LSB | 1 | tt | schematic | met |
-| power | at most 16 mW | 10.43 | tt | schematic | met |
-| bandwidth | at least 100 MHz | 116.7 | ss_hot | schematic | met |
-| preamp_gain_min | at least 3.5 | 3.919 | ff_hot | schematic | met |
-| preamp_gain_max | at most 6 | 4.212 | ss_cold | schematic | met |
-| preamp_tail_margin | at least 0 mV | 37.13 | ss_hot temp=-40 vdd=1.71 | schematic | met |
-| offset_sigma | at most 0.3 LSB | 0.1457 | tt, mean of 20 samples | schematic | met |
-| trimmed_full_scale | -0.5 to 0.5 LSB | 0.367 | ff_hot temp=85 vdd=1.71 | schematic | met |
-| model_sndr | at least 34 dB | 35.22 | ss_cold | schematic | met |
-| model_sndr_stretch (stretch) | at least 36 dB | 35.22 | ss_cold | schematic | missed |
+| power | at most 16 mW | 11.72 | tt | schematic | met |
+| bandwidth | at least 100 MHz | 117.8 | ss_hot | schematic | met |
+| preamp_gain_min | at least 3.5 | 3.674 | ff_hot | schematic | met |
+| preamp_gain_max | at most 6 | 3.951 | ss_hot | schematic | met |
+| preamp_tail_margin | at least 0 mV | 37.03 | ss_hot temp=-40 vdd=1.71 | schematic | met |
+| offset_sigma | at most 0.3 LSB | 0.1104 | tt, mean of 20 samples | schematic | met |
+| trimmed_full_scale | -0.5 to 0.5 LSB | -0.383 | ff_hot temp=-40 vdd=1.89 | schematic | met |
+| model_sndr | at least 34 dB | 36.69 | ss_hot | schematic | met |
+| model_sndr_stretch (stretch) | at least 36 dB | 36.69 | ss_hot | schematic | met |
 | model_agreement | at most 1 LSB | 0 | tt | schematic | met |
 | scan_readout | at most 0 bits | 0 | tt | schematic | met |
 | backend_bench | at most 0 tests | 0 | tt | configured | met |
@@ -79,26 +89,28 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | step_code_error | at most 0 LSB | 0 | tt | schematic | met |
 | ramp_mismatch_code_error | at most 1 LSB | 0 | tt sample 1 | schematic | met |
 | ramp_mismatch_missing_codes | at most 0 codes | 0 | tt sample 1 | schematic | met |
-| transition_offset | at most 0.3 LSB | 0.1571 | tt, mean of 20 samples | schematic | met |
-| comparator_input_offset | at most 0.1 LSB | 0.06705 | tt, mean of 20 samples | schematic | met |
-| latch_bandwidth | at least 100 MHz | 110.9 | ss_hot | schematic | met |
-| trimmed_full_scale_offset | -0.5 to 0.5 LSB | 0.062 | tt | schematic | met |
-| hold_gain_error | -0.3 to 0.3 % | 0.2893 | tt | schematic | met |
-| hold_gain_error_cold_high_supply | -0.3 to 0.3 % | 1.04 | ff_hot temp=-40 vdd=1.89 | schematic | missed |
-| hold_settling | at most 0.25 LSB | 0.1838 | ss_hot | schematic | met |
-| hold_time_constant | at most 900 ps | 422.4 | ss_hot | schematic | met |
+| transition_offset | at most 0.3 LSB | 0.1257 | tt, mean of 20 samples | schematic | met |
+| comparator_input_offset | at most 0.1 LSB | 0.06314 | tt, mean of 20 samples | schematic | met |
+| nominal_transition_error | at most 0.1 LSB | 0.1153 | ff_hot | schematic | missed |
+| end_crossing_error | at most 0.25 LSB | 0.1298 | ss_hot | schematic | met |
+| latch_bandwidth | at least 100 MHz | 111.9 | ss_hot | schematic | met |
+| trimmed_full_scale_offset | -0.5 to 0.5 LSB | 0.016 | tt | schematic | met |
+| hold_gain_error | -0.3 to 0.3 % | 0.2275 | tt | schematic | met |
+| hold_gain_error_cold_high_supply | -0.3 to 0.3 % | 0.9438 | ff_hot temp=-40 vdd=1.89 | schematic | missed |
+| hold_settling | at most 0.25 LSB | 0.03168 | tt | schematic | met |
+| hold_time_constant | at most 900 ps | 247.5 | ss_cold | schematic | met |
 | comparator_metastable_fine | at least 1 | 1 | tt | schematic | met |
 | comparator_metastable_coarse | at least 1 | 1 | tt | schematic | met |
-| switch_close_margin | at least 500 ps | 605.8 | ff_hot | schematic | met |
-| switch_close_margin_cold | at least 500 ps | 522.8 | ff_hot temp=-40 | schematic | met |
+| switch_close_margin | at least 500 ps | 606.3 | ff_hot | schematic | met |
+| switch_close_margin_cold | at least 500 ps | 523.2 | ff_hot temp=-40 | schematic | met |
 <!-- results end -->
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It took 8.5 minutes pinned to two cores in a fresh clone with an empty HOME. |
-| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It took 91.7 minutes pinned to two cores (179.8 CPU-minutes) in the last CI run; .ci/run prints both figures last and keeps them in build/ci-time.txt. |
+| `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It took 8.5 minutes pinned to two cores in a fresh clone with an empty HOME, before the averaging network. |
+| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It took 85.4 minutes pinned to two cores (166.8 CPU-minutes) in the last CI run; .ci/run prints both figures last and keeps them in build/ci-time.txt. |
 | `make results` | Rewrites the table above from the last `signoff run`. |
 | `make layout` | Draws the folder bank into build/layout/folder_bank.gds. |
 | `make merged` | Writes Magic's extraction of the folder bank with its fingers merged (build/extracted/folder_bank_merged.spice), which CI does not use yet (doc/notes/folder-bank-merged-fingers.md). |

@@ -4,10 +4,10 @@ fold_adc converts a differential input of 1.0 V peak-to-peak about 0.9 V into a 
 code at 100 MS/s. It is a folding and interpolating converter on SKY130 at 1.71 to
 1.89 V and -40 to 85 C, made of an analog core in hand-written SPICE, whose folder bank
 is drawn, and a synthesised back end. It
-draws 10.4 mW from VDD in its analog part at tt, and the back end about 0.6 mW more.
+draws 11.7 mW from VDD in its analog part at tt, and the back end about 0.6 mW more.
 
 Every figure below comes from `signoff run signoff/fold_adc.toml` (or
-`signoff/folder_bank.toml` where named) in the CI run of commit 0f803d8 (`.ci/run` on a
+`signoff/folder_bank.toml` where named) in the CI run of commit 6532bff (`.ci/run` on a
 clean clone, pinned to two cores), unless another run is named. The folder bank is drawn by layout/folder_bank.py and
 extracted by Magic with capacitance only, and that netlist replaces its schematic in every
 bench. All other blocks are simulated from their schematics with estimated wire loads, so
@@ -19,8 +19,8 @@ corner.
 ## Operation
 
 The input is tracked while CLK is low and held from its rising edge, the sampling edge.
-Through the 5 ns hold the 21 preamplifiers compare the held input with the ladder taps,
-four folders combine them and a resistive ring interpolates by 4, giving 16 fine signals
+Through the 5 ns hold the 17 preamplifiers compare the held input with the ladder taps,
+a resistive network averages each output with its neighbours, four folders combine them and a resistive ring interpolates by 4, giving 16 fine signals
 that cross zero at x = i + 16m, where x = (VINP - VINN + 0.5 V) / 15.625 mV. At the
 falling edge of CLK the 16 fine and 6 coarse comparators decide, and the switches close
 again four gate delays later, 0.5 to 0.9 ns after the comparator clock. The back end
@@ -29,11 +29,13 @@ after the sampling edge.
 
 | Block | Design |
 |---|---|
-| track_hold | lvt transmission gates (NMOS 60/0.35, PMOS 90/0.35) with dummies of 0.605 (NMOS) and 0.535 (PMOS) of the gate in antiphase, 0.75 pF MIM hold capacitors |
+| track_hold | lvt transmission gates (NMOS 60/0.35, PMOS 90/0.35) with dummies of 0.612 (NMOS) and 0.541 (PMOS) of the gate in antiphase, 0.75 pF MIM hold capacitors |
 | ladder | 16 res_high_po segments of 625 Ohm, 78 Ohm end resistors, 5-bit current DAC of 3.125 uA units at both ends, which carries the 50 uA ladder current from VDD at code 16 |
 | bias | mirrors of IBIAS, and a dVGS/R cell (K = 16, res_high_po source resistor of the preamp load's width) for the preamp tails |
-| static_chain | bias, ladder, the 21 preamps and the folder bank, one subcircuit used by the top and the block benches |
-| preamp (21) | two lvt pairs W=44 L=0.35 on 7.2 kOhm res_high_po loads, a tail of about 59 uA for each pair |
+| static_chain | bias, ladder, the preamp array and the folder bank, one subcircuit used by the top and the block benches |
+| preamp_array | 17 preamps and two extrapolating dummies at each end, res_high_po averaging resistors R_A = R_L between neighbouring outputs, and an end termination of two sized resistors and a shunt across the outer dummy |
+| preamp (17) | two lvt pairs W=44 L=0.35 on 7.4 kOhm res_high_po loads, a tail of about 59 uA for each pair, a 9 fF MIM capacitor from each input to the opposite output |
+| preamp_dummy (4) | a preamp on the end taps plus a second pair set between the end taps and the taps one or three steps in, whose tail current two PMOS sources put back into the outputs |
 | folder_bank | four folders of five pairs (W=12 L=1) at 100 uA, 2.74 kOhm loads (res_high_po 2.85 um wide), graded ring of 1.06 and 0.90 kOhm, drawn |
 | comparator (16 fine) | NMOS gain stage (W=6 L=0.75, 26 kOhm loads, gain about 5.8, 42 uA at tt) ahead of a strong-arm latch, inverters and a NAND SR latch |
 | coarse_comparator (6) | plain strong-arm latch, inverters and a NAND SR latch |
@@ -99,17 +101,20 @@ the steepest point of the 4.81 MHz sine at tt.
 | ramp code error at 125 MS/s | 0 LSB, no missing code | tt, ss_hot, ss_cold, ff_hot | ramp125 (stretch) |
 | full-scale steps, code centres 0.5 and 63.5 in turn | 0 LSB | tt, ss_hot, ss_cold, ff_hot | step_code_error |
 | 4.81 MHz sine, code against the ideal code of its sampling edge | at most 1 LSB over 32 samples | tt | sine_code_error |
-| power from VDD, ladder excluded | 10.43 mW | tt | power |
-| bandwidth, preamp input to comparator input | 116.7 MHz (ss_hot), 132.4 MHz (ss_cold) | slow corners | bandwidth |
-| bandwidth, preamp input to the fine comparator's latch input | 110.9 MHz (ss_hot), 125.0 MHz (ss_cold) | slow corners | latch_bandwidth |
-| folder bank alone, preamp output to fine output | 234 MHz (ss_hot) to 382 MHz (ff_hot) | every corner | folder_bandwidth (`signoff/folder_bank.toml`) |
-| preamp gain | 3.92 to 4.21 | every corner | preamp_gain_min, preamp_gain_max |
-| preamp tail margin at 1.71 V, -40 C | 37.1 mV at ss | every process | preamp_tail_margin |
-| trimmed full-scale error | -0.32 to +0.37 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
-| trimmed full-scale error, 0.3 LSB offset at both ends | 0.06 LSB | tt | trimmed_full_scale_offset |
-| hold gain error, read at the comparator edge with the converter's comparators on the clock | -0.16 to +0.29 % | every corner | hold_gain_error |
-| hold gain error at 1.89 V, -40 C | +0.69 % (ss), +1.04 % (ff), over the 0.3 % limit | ss_cold, ff_hot | hold_gain_error_cold_high_supply, in signoff/pending |
-| full-scale step, held error at the comparator edge after one track phase | 0.18 LSB at ss_hot | every corner | hold_settling |
+| power from VDD, ladder excluded | 11.72 mW | tt | power |
+| bandwidth, preamp input to comparator input | 117.8 MHz (ss_hot), 136.1 MHz (ss_cold) | slow corners | bandwidth |
+| bandwidth, preamp input to the fine comparator's latch input | 111.9 MHz (ss_hot), 128.2 MHz (ss_cold) | slow corners | latch_bandwidth |
+| folder bank alone, preamp output to fine output | 244 MHz (ss_hot) to 377 MHz (ff_hot) | every corner | folder_bandwidth (`signoff/folder_bank.toml`) |
+| preamp gain at a crossing inside the averaging network | 3.67 to 3.95 | every corner | preamp_gain_min, preamp_gain_max |
+| preamp tail margin at 1.71 V, -40 C | 37.0 mV at ss | every process | preamp_tail_margin |
+| trimmed full-scale error | -0.38 to +0.37 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
+| trimmed full-scale error, 0.3 LSB offset at both ends | 0.016 LSB | tt | trimmed_full_scale_offset |
+| hold gain error, read at the comparator edge with the converter's comparators on the clock | -0.21 to +0.23 % | every corner | hold_gain_error |
+| hold gain error at 1.89 V, -40 C | +0.68 % (ss), +0.94 % (ff), over the 0.3 % limit | ss_cold, ff_hot | hold_gain_error_cold_high_supply, in signoff/pending |
+| full-scale step, held error at the comparator edge after one track phase | 0.03 LSB at tt, 0.01 to 0.02 LSB elsewhere | every corner | hold_settling |
+| track time constant | 187 to 247 ps | every corner | hold_time_constant |
+| static transitions with nominal devices, mid trim | 0.049 LSB (tt) to 0.115 LSB (ff_hot), over the 0.1 LSB limit at ss_hot and ff_hot | every corner | nominal_transition_error, in signoff/pending |
+| crossings of P0 and P16, the coarse thresholds at 0 and 64 | within 0.13 LSB | every corner | end_crossing_error |
 
 ### Offset
 
@@ -118,9 +123,41 @@ mismatch samples at tt, before trim:
 
 | Figure | What it holds | Value | Row |
 |---|---|---|---|
-| crossing_rms_lsb | zero crossings of the 16 fine signals, without comparators, rms over the 63 crossings | 0.146 LSB | offset_sigma (at most 0.3) |
-| transition_rms_lsb | the converter's transitions: each crossing moved by the offset of the fine comparator on its signal, referred to the input through the signal's slope at the crossing, in the same sample | 0.157 LSB | transition_offset (at most 0.3) |
-| comparator_worst_rms_lsb | the 16 fine comparators' offsets referred to the input through the shallowest slope of any crossing | 0.067 LSB | comparator_input_offset (at most 0.1) |
+| crossing_rms_lsb | zero crossings of the 16 fine signals, without comparators, rms over the 63 crossings | 0.110 LSB | offset_sigma (at most 0.3) |
+| transition_rms_lsb | the converter's transitions: each crossing moved by the offset of the fine comparator on its signal, referred to the input through the signal's slope at the crossing, in the same sample | 0.126 LSB | transition_offset (at most 0.3) |
+| comparator_worst_rms_lsb | the 16 fine comparators' offsets referred to the input through the shallowest slope of any crossing | 0.063 LSB | comparator_input_offset (at most 0.1) |
+
+Before the averaging network the same figures were 0.146, 0.157 and 0.067 LSB (CI run of
+commit 0f803d8). The netlist changed, so the fixed seeds draw every sample afresh, and the
+two sets compare as means of 20 samples, not sample by sample.
+
+The transition offset splits into these shares (tt, rms, LSB referred to the input):
+
+| Share | Before averaging | With averaging | How it was found |
+|---|---|---|---|
+| fine comparators, through the fine-signal slope | 0.058 | 0.059 | measured, comparator_rms_lsb of the offset bench |
+| folder pairs, tails and loads, and the ring | 0.085 | 0.085 | estimated from the kit's matching coefficients (the offset budget scaled to the measured crossings); the network does not reach them |
+| preamp pairs and loads | 0.11 | 0.07 | before: estimated as the folders' share; with averaging: the measured crossings less the folders' estimated share |
+| all crossings | 0.146 | 0.110 | measured, crossing_rms_lsb |
+| transitions | 0.157 | 0.126 | measured, transition_rms_lsb |
+
+The network takes the preamp share to about 0.64 of its value, near the 0.55 to 0.60
+that a resistive model of the 21 outputs gives for R_A = R_L with the neighbours' slopes. The folder bank's
+share is now the largest. The offset bench's nominal runs at every corner also give the
+static errors of the chain (rows nominal_transition_error and end_crossing_error):
+
+| Corner | Largest transition error (nominal_transition_error, at most 0.1 LSB) | P0 and P16 crossings (end_crossing_error, within 0.25 LSB) |
+|---|---|---|
+| tt | 0.049 LSB | -0.038 and +0.039 LSB |
+| ss_hot | 0.110 LSB | -0.128 and +0.130 LSB |
+| ss_cold | 0.089 LSB | -0.079 and +0.082 LSB |
+| ff_hot | 0.115 LSB | +0.020 and -0.019 LSB |
+
+The largest transition error misses its 0.1 LSB bound at ss_hot and ff_hot, where the chain
+without the network already read 0.095 and 0.109 LSB: the trim DAC's mid code does not follow
+the ladder current over the resistor corners, which the trim removes at test, and the ring
+interpolates with a small error of period 4 LSB. The row stands in signoff/pending with three
+recorded attempts (doc/records/nominal-transition-1.md to -3.md).
 
 The comparator bench also prints the offset of one nominal comparator, found over a window
 of 5 sigma of each cell (plus or minus 17 mV for the fine cell, 66 mV for the coarse one).
@@ -132,7 +169,7 @@ of 5 sigma of each cell (plus or minus 17 mV for the fine cell, 66 mV for the co
 ![Fine signals at tt](plots/fine_signals_tt.png)
 
 The plots are written by `make plots` (tools/plots.py) from the waveform tables of the
-CI run of commit 0f803d8: the ramp and sine at tt, and sample 1 of the offset bench's
+CI run of commit 6532bff: the ramp and sine at tt, and sample 1 of the offset bench's
 mismatch run (schematic, folder bank extracted).
 
 ## Model
@@ -141,7 +178,8 @@ model/fold_adc_analog.sv holds the analog part as equations: first-order trackin
 track-and-hold's time constant, switches that open t_open_ps after the rising edge, the
 hold gain error, kT/C of both 0.75 pF hold capacitors and the chain's noise at the
 sampling edge; the 17 preamps that feed the folders, with their gain, swing, ladder error
-and offset (the four dummies carry no crossing); four folders
+and offset, each taken from the averaged output inside the network, so the gain is the
+gain at a crossing inside it (the four dummies carry no crossing); four folders
 and the ring, with each fine-signal crossing moved onto the crossing that the transistors
 give; the chain as one first-order lag on its bandwidth to the latch input; and the
 comparators with their offsets. model/fold_adc_model.sv adds the back end's own RTL.
@@ -151,20 +189,24 @@ netlist: the track_hold deck, which also gives the switch timing, the bandwidth 
 .noise run of the preamps and folder bank in the same deck, and the offset bench's static
 chain ramp with mismatch on and the fixed seed 11 in a header of its own. The gated SNDR
 therefore carries one mismatch draw of the transitions (crossings and fine comparator
-offsets, 0.19 LSB rms at tt). No file passes between benches. The model's sine runs with a
+offsets, 0.084 LSB rms at tt with the averaging network). No file passes between benches. The model's sine runs with a
 1 ns step, and the long records below with 0.5 ns (0.01 dB apart on the same parameters).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | Row |
 |---|---|---|---|---|---|
-| SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 35.23 dB | 35.42 dB | 35.22 dB | 35.29 dB | model_sndr (at least 34 dB at the slow corners), model_sndr_stretch (36 dB, missed) |
-| ENOB, the same | 5.56 | 5.59 | 5.56 | 5.57 | |
-| SNDR with nominal devices | 37.29 dB | 36.97 dB | 37.21 dB | 37.32 dB | for information, from the CI run of commit 7c9d4e3; no longer run in CI |
-| chain noise, input referred, an estimate from .noise | 0.015 LSB | 0.015 LSB | 0.012 LSB | 0.018 LSB | |
-| chain bandwidth to the latch input, the model's lag | 140 MHz | 111 MHz | 125 MHz | 161 MHz | |
+| SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 37.01 dB | 36.69 dB | 36.94 dB | 37.05 dB | model_sndr (at least 34 dB at the slow corners), model_sndr_stretch (at least 36 dB) |
+| ENOB, the same | 5.85 | 5.80 | 5.84 | 5.86 | |
+| transitions of the draw, rms | 0.084 LSB | 0.080 LSB | 0.082 LSB | 0.104 LSB | |
+| chain noise, input referred, an estimate from .noise | 0.014 LSB | 0.013 LSB | 0.012 LSB | 0.017 LSB | |
+| chain bandwidth to the latch input, the model's lag | 142 MHz | 112 MHz | 128 MHz | 162 MHz | |
 
 kT/C of the two 0.75 pF hold capacitors adds 0.007 LSB rms at 27 C. An ideal 6-bit
-quantiser gives 37.3 dB at -0.5 dBFS, so with nominal devices the model loses almost
-nothing, and the mismatch draw (transitions 0.19 LSB rms at tt) costs about 2 dB.
+quantiser gives 37.3 dB at -0.5 dBFS. The averaging network redrew every fixed-seed sample,
+because the draw follows the order of the netlist, and the draw of seed 11 now has
+transitions of 0.084 LSB rms at tt, below the 20-sample mean of 0.126 LSB (before the
+network the draw had 0.19 LSB against a mean of 0.157 LSB and gave 35.2 to 35.4 dB). With
+transitions at the 20-sample mean the model's SNDR would be about 36.4 dB at tt, an estimate
+from the sum of the error terms, not a run.
 
 The ramp bench runs the model on its own 64-step ramp at tt, with parameters from its
 own block runs, and prints model_difference_lsb, the largest difference between the
@@ -179,10 +221,10 @@ input through the low-frequency gain) and of kT/C.
 ### Long records
 
 `make records` runs the model at tt, ss_hot and ss_cold outside CI, on the same mismatch
-draw, and writes doc/model-records.md. The page was last written with the model bench of
-commit 7c9d4e3 and has not been run again since the block runs changed. SNDR stays within 0.1 dB of its 4.81 MHz figure up
-to 50 MHz at every corner run, and the largest INL is 0.48 LSB and the largest DNL 0.31 LSB
-(tt, 1/64 LSB ramp).
+draw, and writes doc/model-records.md. The page was last written from the netlists of
+commit 6532bff, with the averaging network. SNDR stays within 0.2 dB of its 4.81 MHz
+figure up to 50 MHz at every corner run, and the largest INL is 0.34 LSB and the largest
+DNL 0.20 LSB (tt, 1/64 LSB ramp).
 
 ![Model SNDR against input frequency](plots/model_sndr.png)
 
@@ -192,7 +234,7 @@ to 50 MHz at every corner run, and the largest INL is 0.48 LSB and the largest D
 
 | Part | Figure | Run |
 |---|---|---|
-| analog, from VDD with the ladder current excluded | 10.43 mW at tt | sine bench, row power (schematic, folder bank extracted) |
+| analog, from VDD with the ladder current excluded | 11.72 mW at tt | sine bench, row power (schematic, folder bank extracted); the extrapolating dummies' step pairs and common-mode sources add about 0.6 mA |
 | back end | 0.61 mW at the fast corner, 0.42 mW at the slow one | flow bench, report_power with the flow's default activity, an estimate |
 
 ## Back end
@@ -279,11 +321,17 @@ to 0.01 LSB, so the two ends of a symmetric chain can differ by that much.
 ## Not yet covered
 
 - The hold gain error is over its 0.3 % limit at 1.89 V and -40 C
-  (doc/notes/track-hold-gain-cold.md), and the model's SNDR misses the 36 dB stretch row.
-  Both stand in signoff/pending with their figures.
+  (doc/notes/track-hold-gain-cold.md), and the chain's static transitions with nominal
+  devices at mid trim miss their 0.1 LSB bound at ss_hot and ff_hot (doc/records/
+  nominal-transition-3.md). Both stand in signoff/pending with their figures.
+- The planted ladder fault (segment 5 twice as long) is no longer caught by model_sndr,
+  because the averaging network spreads the crossings it moves. It stands in
+  signoff/pending, and the comparator fault now moves the model's figure.
 - The ladder bench holds no row and is not run by `signoff run`; its figures were taken
   while the block was designed and at the crossed corners (doc/notes/crossed-corners.md).
+  The crossed corners have not been run again with the averaging network.
 - Noise enters only the model, as an estimate. The transistor benches are noiseless.
-- Only the folder bank is drawn. The other analog blocks and the floorplan of the whole
-  IP are schematics with estimated wire loads, and the back end's layout is the flow's.
+- Only the folder bank is drawn. The other analog blocks, the preamp array and its
+  network included, and the floorplan of the whole IP are schematics with estimated wire
+  loads, and the back end's layout is the flow's.
 - No Monte Carlo of the trim DAC was run.

@@ -10,6 +10,7 @@ CI runs `make test`: the back end's unit bench, the measurement scripts' tests a
 | clean clone of 7c9d4e3, pinned to two cores | review machine | | 73 |
 | CI of 71b73c3, 8 cores | the machine that ran it | 336 | 51 |
 | .ci/run on a clean clone of 0f803d8, empty HOME, pinned to two cores | this machine | 179.8 | 91.7 |
+| .ci/run on a clean clone of 6532bff (averaging network), empty HOME, pinned to two cores | a machine of the same speed (ramp at tt 466.5 s) | 166.8 | 85.4 |
 
 Machines differ by about two in speed, and a loaded machine spends more CPU seconds on the same run than a quiet one. The yardstick is the CPU seconds of the ramp bench at tt (the ramp with the model on the same ramp): 412.9 s pinned to one core of this machine while it was otherwise quiet (`signoff sim signoff/fold_adc.toml ramp --corner tt --samples 0 -j 1`, commit c6a7ae5), and 490.3 s in the two-core run above. The same bench took 739 s before the changes below and 569 s after them with six other simulations running beside it.
 
@@ -70,3 +71,16 @@ Drawn as Magic extracts it, the preamp array adds about 1,214 transistors (1,340
 - The merged folder bank (above): about 13 % of every whole-converter run and more of the static chain, once a redraw of the fixed-seed samples is accepted or avoided.
 - `.options bypass=1` cut the step bench at tt from 123.4 to 106.7 s with the same codes (11,424 against 11,217 iterations). On the ramp at tt (the CI run's deck of 0f803d8, run again with more nodes saved, one core each) it cut the transient from 349.8 to 294.1 s with 37,839 against 37,708 iterations and the same 64 codes. The held differential, the fine signals and the coarse preamp outputs before every falling CLK edge moved by at most 0.027, 0.029 and 0.025 LSB, and the power by 0.002 mW, as judged in transient-speed.md. It was found after the CI run and has not been run at the other corners or in the static chain benches, so it is not used yet.
 - trtol 5 and 7, Gear integration, a 2 ns maximum step, looser vntol and abstol, and slower input edges (transient-speed.md).
+
+## With the averaging network
+
+The clean-clone run of commit 6532bff took 85.4 minutes and 166.8 CPU-minutes pinned to two cores, with the ramp at tt at 466.5 CPU-seconds, on a machine of about the speed of the 0f803d8 run above (490.3 s). The bound of 60 minutes is still missed by the same margin. The change added:
+
+| Added | Runs | CPU-minutes in that run |
+|---|---|---|
+| offset bench with nominal devices (rows nominal_transition_error and end_crossing_error) | 4 | 3.5 |
+| kickback deck inside the step bench | 4 | 1.9 |
+| end transitions at trim codes 0, 16 and 31 in one trim run | 1 | about 0.7 |
+| fault comparator_input_narrow (model at both slow corners) | 2 | 5.9 |
+
+The array itself (10 MOSFETs more in each of the four dummies, 42 resistors and 42 capacitors) did not lengthen the whole-converter runs measurably: the ramp at tt took 466.5 s against 490.3 s, within what the two machines differ. The spec group took 75 minutes of wall time and the faults 9 minutes. The levers listed under "Not taken" stand as they were.
