@@ -109,7 +109,7 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It took 8.5 minutes pinned to two cores in a fresh clone with an empty HOME, before the averaging network. |
+| `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It took 7.8 minutes in a fresh clone of commit 6532bff with an empty HOME (not pinned; the two simulations run side by side). |
 | `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It took 85.4 minutes pinned to two cores (166.8 CPU-minutes) in the last CI run; .ci/run prints both figures last and keeps them in build/ci-time.txt. |
 | `make results` | Rewrites the table above from the last `signoff run`. |
 | `make layout` | Draws the folder bank into build/layout/folder_bank.gds. |
