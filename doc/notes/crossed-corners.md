@@ -34,3 +34,28 @@ What failed:
 - The hold gain error at A and C, 0.60 % and 0.85 %, is a measured miss. It is kept as the row hold_gain_error_cold_high_supply (ss_cold and ff_hot at 1.89 V and -40 C) and stands in signoff/pending (track-hold-gain-cold.md).
 
 Everything else held at all five cases.
+
+## With the averaging network
+
+`make crossed` was run again on commit b9dcacc, with the averaging network, the extrapolating dummies and the neutralised preamps (schematic, folder bank extracted).
+
+| Block | Figure | A | B | C | D | E | Limit |
+|---|---|---|---|---|---|---|---|
+| track_hold | settle_lsb | 0.020 | 0.025 | 0.019 | 0.024 | 0.019 | at most 0.25 |
+| track_hold | gain_error_pct | **0.675** | -0.293 | **0.944** | 0.194 | 0.114 | -0.3 to 0.3 |
+| track_hold | tau_ps | 224 | 218 | 188 | 240 | 181 | at most 900 |
+| clock_gen | close_margin_ps | 636 | 729 | 523 | 828 | 606 | at least 500 |
+| comparator | meta_valid, fine and coarse | 1 | 1 | 1 | 1 | 1 | 1 |
+| preamp | gain_min / gain_max | 3.87 / 3.91 | 3.59 / 3.68 | 3.63 / 3.65 | **3.43** / 3.48 | 4.01 / 4.10 | 3.5 to 6 |
+| preamp | tail_margin_mv | 37.7 | 109.8 | 74.1 | 30.2 | 120.7 | at least 0 |
+| preamp | input_margin_mv (preamps) / dummy_input_margin_mv | 530 / 420 | 62 / -27 | 540 / 435 | 434 / 329 | 129 / 25 | |
+| bandwidth | f3db_mhz / latch_f3db_mhz | 136 / 129 | 171 / 162 | 189 / 178 | 187 / 177 | 116 / 111 | at least 100 |
+| folder_bank | f3db_mhz | 317 | 378 | 434 | 427 | 233 | at least 100 |
+| whole converter | step.code_error_lsb | 0 | 0 | 0 | 0 | 0 | 0 |
+| whole converter | kickback_fine_max_lsb | 0.049 | 0.074 | 0.088 | 0.092 | 0.049 | |
+
+What failed:
+
+- The preamp gain at D (ss, 1.71 V, -40 C, resistors low) is 3.43 to 3.48, under the 3.5 of preamp_gain_min, where it was 3.73 before the network. The network takes about 8 % of the gain, and the loads were lengthened by only 3 % because a longer load puts the upper input pairs of a saturated preamp in triode at ss_hot (averaging-load-triode.md). D is outside the four corners of the limits file, which set the resistor corner with the MOS corner, so no row holds it; it is written down here as a measured miss. A gain that holds at D and at ss_hot together needs the load and the preamp swing decoupled, for example a lower tail current with wider input pairs at the same gate area.
+- The hold gain error at A and C stays over 0.3 % (hold_gain_error_cold_high_supply, in signoff/pending), and at B it is -0.293 %, 0.007 % inside its limit.
+- The dummies' input devices reach triode at the far end of the range at B, as at ss_hot.
