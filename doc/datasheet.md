@@ -329,7 +329,9 @@ to 0.01 LSB, so the two ends of a symmetric chain can differ by that much.
   signoff/pending, and the comparator fault now moves the model's figure.
 - The ladder bench holds no row and is not run by `signoff run`; its figures were taken
   while the block was designed and at the crossed corners (doc/notes/crossed-corners.md).
-  The crossed corners have not been run again with the averaging network.
+- At the crossed corner ss, 1.71 V, -40 C with low resistors, outside the four corners of
+  the limits file, the preamp gain inside the network is 3.43, under 3.5
+  (doc/notes/crossed-corners.md, `make crossed` on commit b9dcacc).
 - Noise enters only the model, as an estimate. The transistor benches are noiseless.
 - Only the folder bank is drawn. The other analog blocks, the preamp array and its
   network included, and the floorplan of the whole IP are schematics with estimated wire
