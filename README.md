@@ -24,7 +24,7 @@ res_high_po resistor equal to the load joins each pair of neighbouring preamp ou
 each crossing averages the offsets of its neighbours. The dummies at the ends cross at
 x = -4 and -12 (68 and 76), each with a second pair set between the end tap and a tap
 further in, and two sized resistors and a shunt terminate the network, so that the end
-preamps see it as if it went on. Inside the network the gain at a crossing is 3.67 to 3.95.
+preamps see it as if it went on. Inside the network the gain at a crossing is 3.67 to 3.95 (schematic, CI run of 6532bff).
 Four cross-coupled folders fold four times each, and a resistive ring interpolates by 4
 between them, wrapping from F3 to the inverted F0, to give 16 fine signals. The back end decodes the cyclic
 thermometer code with bubble correction and aligns it with the coarse comparators.
