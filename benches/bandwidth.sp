@@ -12,22 +12,22 @@ einn vinn_src cm d 0 -0.5
 * COMPARATORS AS LOADS
 * Held in reset, as they are while the chain settles in hold.
 vclock clkcmp 0 0
-xfine0 vdd 0 s0p s0n clkcmp fine0 fine0_n comparator
-xfine1 vdd 0 s1p s1n clkcmp fine1 fine1_n comparator
-xfine2 vdd 0 s2p s2n clkcmp fine2 fine2_n comparator
-xfine3 vdd 0 s3p s3n clkcmp fine3 fine3_n comparator
-xfine4 vdd 0 s4p s4n clkcmp fine4 fine4_n comparator
-xfine5 vdd 0 s5p s5n clkcmp fine5 fine5_n comparator
-xfine6 vdd 0 s6p s6n clkcmp fine6 fine6_n comparator
-xfine7 vdd 0 s7p s7n clkcmp fine7 fine7_n comparator
-xfine8 vdd 0 s8p s8n clkcmp fine8 fine8_n comparator
-xfine9 vdd 0 s9p s9n clkcmp fine9 fine9_n comparator
-xfine10 vdd 0 s10p s10n clkcmp fine10 fine10_n comparator
-xfine11 vdd 0 s11p s11n clkcmp fine11 fine11_n comparator
-xfine12 vdd 0 s12p s12n clkcmp fine12 fine12_n comparator
-xfine13 vdd 0 s13p s13n clkcmp fine13 fine13_n comparator
-xfine14 vdd 0 s14p s14n clkcmp fine14 fine14_n comparator
-xfine15 vdd 0 s15p s15n clkcmp fine15 fine15_n comparator
+xfine0 vdd 0 s0p s0n clkcmp vdd fine0 fine0_n comparator
+xfine1 vdd 0 s1p s1n clkcmp vdd fine1 fine1_n comparator
+xfine2 vdd 0 s2p s2n clkcmp vdd fine2 fine2_n comparator
+xfine3 vdd 0 s3p s3n clkcmp vdd fine3 fine3_n comparator
+xfine4 vdd 0 s4p s4n clkcmp vdd fine4 fine4_n comparator
+xfine5 vdd 0 s5p s5n clkcmp vdd fine5 fine5_n comparator
+xfine6 vdd 0 s6p s6n clkcmp vdd fine6 fine6_n comparator
+xfine7 vdd 0 s7p s7n clkcmp vdd fine7 fine7_n comparator
+xfine8 vdd 0 s8p s8n clkcmp vdd fine8 fine8_n comparator
+xfine9 vdd 0 s9p s9n clkcmp vdd fine9 fine9_n comparator
+xfine10 vdd 0 s10p s10n clkcmp vdd fine10 fine10_n comparator
+xfine11 vdd 0 s11p s11n clkcmp vdd fine11 fine11_n comparator
+xfine12 vdd 0 s12p s12n clkcmp vdd fine12 fine12_n comparator
+xfine13 vdd 0 s13p s13n clkcmp vdd fine13 fine13_n comparator
+xfine14 vdd 0 s14p s14n clkcmp vdd fine14 fine14_n comparator
+xfine15 vdd 0 s15p s15n clkcmp vdd fine15 fine15_n comparator
 xcoarse0 vdd 0 p0p p0n clkcmp coarse0 coarse0_n coarse_comparator
 xcoarse1 vdd 0 p2p p2n clkcmp coarse1 coarse1_n coarse_comparator
 xcoarse2 vdd 0 p6p p6n clkcmp coarse2 coarse2_n coarse_comparator

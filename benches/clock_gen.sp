@@ -10,7 +10,7 @@ vss vss 0 0
 * Three periods at 100 MS/s, then three at 125 MS/s.
 vclk clk_src 0 pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 20n {vdd} 20.1n 0 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0 35n 0 35.1n {vdd} 39n {vdd} 39.1n 0 43n 0 43.1n {vdd} 47n {vdd} 47.1n 0 51n 0 51.1n {vdd} 55n {vdd} 55.1n 0)
 rclk clk_src clk 50
-xclock vdd vss clk phi phib clkcmp clock_gen
+xclock vdd vss clk vdd phi phib clkcmp clock_gen
 
 * TRACK AND HOLD
 * Its switch gates load PHI and PHIB. Their channel charge follows the input, not the load
@@ -29,7 +29,7 @@ cw_phib phib vss 30f  $ 300 um to the switches
 vcmp_p cmp_p 0 1.1005
 vcmp_n cmp_n 0 1.0995
 cw_clkcmp clkcmp vss 50f   $ 500 um along the comparator row
-xcmp0 vdd vss cmp_p cmp_n clkcmp out0 outb0 comparator
+xcmp0 vdd vss cmp_p cmp_n clkcmp vdd out0 outb0 comparator
 * Clock inputs of the other 21 comparators: the tail and the four reset devices, each with
 * its channel on the rail it sits on during its own phase.
 xload_tail vss clkcmp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 m=21 ad=1.12 as=2.32 pd=0.56 ps=17.16

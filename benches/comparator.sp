@@ -33,7 +33,7 @@ ecmf_n srcn 0 diff_f 0 -0.5
 vcmf_n cmfn srcn {cm_fine}
 rsp cmfp inp 2k
 rsn cmfn inn 2k
-xfine vdd vss inp inn clk outp outn comparator
+xfine vdd vss inp inn clk vdd outp outn comparator
 cload_p outp vss 5f
 cload_n outn vss 5f
 cw_outp outp vss 20f   $ 200 um to the back end

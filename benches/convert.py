@@ -73,11 +73,14 @@ def deck(name, header, netlist):
     else:
         levels = ramp_levels(samples) if bench["input"] == "ramp" else step_levels(samples)
         source = staircase_source(period, levels)
-    stimulus = "vtest_mode test_mode 0 0\nvstrobe strobe 0 0\n" + source
-    measures = (f"meas tran supply_current avg i(vdd) from={1.5 * period:.4g} to={stop_time(period, samples):.4g}\n"
+    stimulus = "ven en_src 0 {vdd}\nvtest_mode test_mode 0 0\nvstrobe strobe 0 0\n" + source
+    window = f"from={1.5 * period:.4g} to={stop_time(period, samples):.4g}"
+    measures = (f"meas tran converter_current avg i(vdd) {window}\n"
+                f"meas tran bias_input_current avg i(vibias) {window}\n"
+                "let supply_current = converter_current + bias_input_current\n"
                 "print supply_current")
     return converter_deck(f"fold_adc {name} conversion", header, netlist, period, stimulus,
-                          stop_time(period, samples), SAVED, "codes.txt", measures, ["i(vdd)"])
+                          stop_time(period, samples), SAVED, "codes.txt", measures, ["i(vdd)", "i(vibias)"])
 
 
 def stop_time(period, samples):

@@ -73,7 +73,7 @@ def differential(x):
 def comparator_lines():
     lines = ["* FINE COMPARATORS"]
     for signal in range(SIGNALS):
-        lines += [f"xfine{signal} vdd 0 s{signal}p s{signal}n clk_fine fine{signal} fine{signal}_n comparator",
+        lines += [f"xfine{signal} vdd 0 s{signal}p s{signal}n clk_fine vdd fine{signal} fine{signal}_n comparator",
                   f"cw_fine{signal} fine{signal} 0 10f"]
     lines += ["", "* COARSE COMPARATORS"]
     for number, preamp in enumerate(COARSE_PREAMPS):

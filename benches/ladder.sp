@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * BIAS
 ibias vdd ibias 20u
 rbias vdd ibias 10meg
-xbias vdd 0 ibias npre nfold ntrim ptrim bias
+xbias vdd 0 ibias vdd 0 npre nfold ntrim ptrim bias
 
 * REFERENCES
 vreft reft_source 0 1.15

@@ -51,7 +51,7 @@ def comparator_lines():
         lines += [f"vth{signal} th{signal} cm_fine dc 0",
                   f"rthp{signal} th{signal} cin{signal}p {SOURCE_OHMS}",
                   f"rthn{signal} cm_fine cin{signal}n {SOURCE_OHMS}",
-                  f"xcmp{signal} vdd 0 cin{signal}p cin{signal}n clkcmp cout{signal} coutb{signal} comparator",
+                  f"xcmp{signal} vdd 0 cin{signal}p cin{signal}n clkcmp vdd cout{signal} coutb{signal} comparator",
                   f"cw_cout{signal} cout{signal} 0 10f"]
     return "\n".join(lines)
 

@@ -64,7 +64,7 @@ def stop_time(points=POINTS, first=FIRST_STROBE, period=PERIOD):
 
 
 def deck(header, netlist, points=POINTS, lead_in=LEAD_IN, first=FIRST_STROBE, period=PERIOD):
-    stimulus = (f"vtest_mode test_mode 0 {{vdd}}\n{strobe_source(points, first, period)}"
+    stimulus = (f"ven en_src 0 {{vdd}}\nvtest_mode test_mode 0 {{vdd}}\n{strobe_source(points, first, period)}"
                 f"{input_source(points, lead_in, first, period)}")
     return converter_deck("fold_adc scan readout", header, netlist, period, stimulus,
                           stop_time(points, first, period), SAVED, "scan.txt")

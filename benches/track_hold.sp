@@ -18,22 +18,22 @@ rtrim4 trim4 trim_high 1k
 * COMPARATORS
 * The converter's 16 fine and 6 coarse comparators load CLKCMP and kick back into the
 * fine signals and preamp outputs, which reach the hold nodes through the preamps.
-xfine0 vdd vss s0p s0n clkcmp fine0 fine0_n comparator
-xfine1 vdd vss s1p s1n clkcmp fine1 fine1_n comparator
-xfine2 vdd vss s2p s2n clkcmp fine2 fine2_n comparator
-xfine3 vdd vss s3p s3n clkcmp fine3 fine3_n comparator
-xfine4 vdd vss s4p s4n clkcmp fine4 fine4_n comparator
-xfine5 vdd vss s5p s5n clkcmp fine5 fine5_n comparator
-xfine6 vdd vss s6p s6n clkcmp fine6 fine6_n comparator
-xfine7 vdd vss s7p s7n clkcmp fine7 fine7_n comparator
-xfine8 vdd vss s8p s8n clkcmp fine8 fine8_n comparator
-xfine9 vdd vss s9p s9n clkcmp fine9 fine9_n comparator
-xfine10 vdd vss s10p s10n clkcmp fine10 fine10_n comparator
-xfine11 vdd vss s11p s11n clkcmp fine11 fine11_n comparator
-xfine12 vdd vss s12p s12n clkcmp fine12 fine12_n comparator
-xfine13 vdd vss s13p s13n clkcmp fine13 fine13_n comparator
-xfine14 vdd vss s14p s14n clkcmp fine14 fine14_n comparator
-xfine15 vdd vss s15p s15n clkcmp fine15 fine15_n comparator
+xfine0 vdd vss s0p s0n clkcmp vdd fine0 fine0_n comparator
+xfine1 vdd vss s1p s1n clkcmp vdd fine1 fine1_n comparator
+xfine2 vdd vss s2p s2n clkcmp vdd fine2 fine2_n comparator
+xfine3 vdd vss s3p s3n clkcmp vdd fine3 fine3_n comparator
+xfine4 vdd vss s4p s4n clkcmp vdd fine4 fine4_n comparator
+xfine5 vdd vss s5p s5n clkcmp vdd fine5 fine5_n comparator
+xfine6 vdd vss s6p s6n clkcmp vdd fine6 fine6_n comparator
+xfine7 vdd vss s7p s7n clkcmp vdd fine7 fine7_n comparator
+xfine8 vdd vss s8p s8n clkcmp vdd fine8 fine8_n comparator
+xfine9 vdd vss s9p s9n clkcmp vdd fine9 fine9_n comparator
+xfine10 vdd vss s10p s10n clkcmp vdd fine10 fine10_n comparator
+xfine11 vdd vss s11p s11n clkcmp vdd fine11 fine11_n comparator
+xfine12 vdd vss s12p s12n clkcmp vdd fine12 fine12_n comparator
+xfine13 vdd vss s13p s13n clkcmp vdd fine13 fine13_n comparator
+xfine14 vdd vss s14p s14n clkcmp vdd fine14 fine14_n comparator
+xfine15 vdd vss s15p s15n clkcmp vdd fine15 fine15_n comparator
 xcoarse0 vdd vss p0p p0n clkcmp coarse0 coarse0_n coarse_comparator
 xcoarse1 vdd vss p2p p2n clkcmp coarse1 coarse1_n coarse_comparator
 xcoarse2 vdd vss p6p p6n clkcmp coarse2 coarse2_n coarse_comparator
@@ -68,7 +68,7 @@ cw_coarse5 coarse5 vss 10f
 * CLOCK
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
-xclock vdd vss clk phi phib clkcmp clock_gen
+xclock vdd vss clk vdd phi phib clkcmp clock_gen
 cw_clkcmp clkcmp vss 50f   $ 500 um to 22 comparators
 cw_phi phi vss 10f         $ 100 um to the switches
 cw_phib phib vss 10f

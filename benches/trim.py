@@ -45,13 +45,13 @@ rinp vinp_src hold_inp 50
 rinn vinn_src hold_inn 50
 
 * TRACK AND HOLD, CLOCKS, COMPARATORS
-xclock vdd 0 clk phi phib clkcmp clock_gen
+xclock vdd 0 clk vdd phi phib clkcmp clock_gen
 cw_clkcmp clkcmp 0 20f
 cw_phi phi 0 10f
 cw_phib phib 0 10f
 xhold vdd 0 hold_inp hold_inn phi phib vinp vinn track_hold
-xfine1 vdd 0 s1p s1n clkcmp fine1 fine1_n comparator
-xfine15 vdd 0 s15p s15n clkcmp fine15 fine15_n comparator
+xfine1 vdd 0 s1p s1n clkcmp vdd fine1 fine1_n comparator
+xfine15 vdd 0 s15p s15n clkcmp vdd fine15 fine15_n comparator
 xcoarse0 vdd 0 p0p p0n clkcmp coarse0 coarse0_n coarse_comparator
 xcoarse1 vdd 0 p2p p2n clkcmp coarse1 coarse1_n coarse_comparator
 xcoarse2 vdd 0 p6p p6n clkcmp coarse2 coarse2_n coarse_comparator

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IBIAS NPRE NFOLD NTRIM PTRIM
+.subckt bias VDD VSS IBIAS EN BOOST NPRE NFOLD NTRIM PTRIM
 * INPUT DIODE
 xin IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=2 ad=0.84 as=1.74 pd=6.56 ps=13.16
 xptrim_feed PTRIM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=2 ad=0.84 as=1.74 pd=6.56 ps=13.16

@@ -1,4 +1,4 @@
-.subckt clock_gen VDD VSS CLK PHI PHIB CLKCMP
+.subckt clock_gen VDD VSS CLK EN PHI PHIB CLKCMP
 * COMPARATOR CLOCK
 xcmpn CLKCMP CLK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.84 as=1.29 pd=1.12 ps=7.72
 xcmpp CLKCMP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.68 as=2.58 pd=1.12 ps=13.72

@@ -1,4 +1,4 @@
-.subckt comparator VDD VSS INP INN CLK OUTP OUTN
+.subckt comparator VDD VSS INP INN CLK EN OUTP OUTN
 * PREAMP BIAS
 * The tail is mirrored from a resistor reference inside the cell, so the preamp current does
 * not follow the input common mode, which moves with the ring and the supply.
