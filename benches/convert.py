@@ -89,12 +89,15 @@ def stop_time(period, samples):
     return (samples + 3.5) * period
 
 
-def converter_deck(title, header, netlist, period, stimulus, stop, saved, table, measures="", measured=()):
+def converter_deck(title, header, netlist, period, stimulus, stop, saved, table, measures="", measured=(),
+                   backend=BACKEND, clock_start=None):
     """The converter with its harness and the transient settings of every whole-converter
     bench. The saved waveforms are written to table in the run folder, and the measured
-    ones are kept for the measures only."""
+    ones are kept for the measures only. The clock's first rising edge is at clock_start,
+    half a period by default."""
     with open(os.path.join(ROOT, "benches", "converter.inc")) as handle:
-        harness = handle.read().replace("BACKEND_VVP", BACKEND)
+        harness = handle.read().replace("BACKEND_VVP", backend)
+    clock_start = period / 2 if clock_start is None else clock_start
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -102,6 +105,7 @@ def converter_deck(title, header, netlist, period, stimulus, stop, saved, table,
 .include {os.path.join(ROOT, "spice", "static_chain.spice")}
 .include {os.path.join(ROOT, "spice", "fold_adc.spice")}
 .param period={period:.4g}
+.param clock_start={clock_start:.4g}
 {harness}
 {stimulus}
 .options {OPTIONS}

@@ -1,5 +1,5 @@
 * Converter harness shared by the conversion, scan and power-down benches. The including deck
-* sets .param period and drives the nodes vinp_src, vinn_src, en_src, test_mode and strobe.
+* sets .param period and clock_start and drives the nodes vinp_src, vinn_src, en_src, test_mode and strobe.
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -22,7 +22,7 @@ rtrim3 trim3 0 1k
 rtrim4 trim4 trim_high 1k
 
 * CLOCK AND INPUT
-vclk clk_src 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+vclk clk_src 0 pulse(0 {vdd} {clock_start} 100p 100p {period/2-100p} {period})
 rclk clk_src clk 50
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
