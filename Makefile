@@ -21,11 +21,11 @@ typical: $(VVP) $(GDS)
 	@cat build/signoff/typical/spec/table.md
 
 # BACK END
-$(VVP): rtl/backend.sv rtl/backend_cosim.sv
+$(VVP): rtl/clock_gate.sv rtl/backend.sv rtl/backend_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-build/rtl/backend_tb.vvp: rtl/backend.sv tests/rtl/backend_tb.sv
+build/rtl/backend_tb.vvp: rtl/clock_gate.sv rtl/backend.sv tests/rtl/backend_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

@@ -15,7 +15,8 @@ from spice_session import SpiceError, run_batch, signoff_environment
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 SOURCES = [os.path.join(ROOT, path) for path in
-           ("benches/model_tb.sv", "model/fold_adc_model.sv", "model/fold_adc_analog.sv", "rtl/backend.sv")]
+           ("benches/model_tb.sv", "model/fold_adc_model.sv", "model/fold_adc_analog.sv", "rtl/clock_gate.sv",
+            "rtl/backend.sv")]
 PREAMPS = 17
 CELLS = ("track_hold", "clock_gen", "bias", "ladder", "preamp", "folder_bank", "comparator", "coarse_comparator")
 MISMATCH_SEED = 11        # the fixed draw of the gated SNDR run

@@ -20,14 +20,15 @@ module model_tb #(
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       en;
   real        vin = 0.0;
   logic [5:0] code;
-  logic       over, under, scan_out;
+  logic       over, under, valid, boost, scan_out;
   int         reference_code;
 
   fold_adc_model #(.PARAMETERS(PARAMETERS), .STEP_NS(STEP_NS), .SEED(SEED)) adc (
-      .clk(clk), .rst_n(rst_n), .vin(vin), .test_mode(1'b0), .strobe(1'b0),
-      .code(code), .over(over), .under(under), .scan_out(scan_out),
+      .clk(clk), .rst_n(rst_n), .en(en), .vin(vin), .test_mode(1'b0), .strobe(1'b0),
+      .code(code), .over(over), .under(under), .valid(valid), .boost(boost), .scan_out(scan_out),
       .reference_code(reference_code)
   );
 
@@ -67,6 +68,14 @@ module model_tb #(
   end
 
   initial #(PERIOD_NS) rst_n = 1'b1;
+
+  // EN
+  // A low pulse in the first nanosecond clears the back end, which a level present
+  // from time 0 would not, and EN is high from then on, before the first edge.
+  initial begin
+    #0.5 en = 1'b0;
+    #0.5 en = 1'b1;
+  end
 
   // RECORD
   // Each edge's input and reference code, and the registered code just before the next

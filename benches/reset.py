@@ -5,7 +5,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = [os.path.join(ROOT, "rtl", "backend.sv"), os.path.join(ROOT, "tests", "rtl", "backend_reset_tb.sv")]
+SOURCES = [os.path.join(ROOT, "rtl", "clock_gate.sv"), os.path.join(ROOT, "rtl", "backend.sv"),
+           os.path.join(ROOT, "tests", "rtl", "backend_reset_tb.sv")]
 FIGURES = ("unknown_outputs", "outputs_checked")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 NOTE = "reset: "            # the bench's own report of an unknown output

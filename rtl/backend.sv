@@ -1,9 +1,13 @@
-// Back end of fold_adc: cyclic thermometer decode, coarse alignment, registers and scan.
+// Back end of fold_adc: cyclic thermometer decode, coarse alignment, registers, scan and power-down.
 `timescale 1ns / 1ps
 
-module backend (
+module backend #(
+    parameter int WAKE_CYCLES  = 16,  // 1 or more, set by the analog wake-up time
+    parameter int BOOST_CYCLES = 8    // 1 or more
+) (
     input  logic        clk,
     input  logic        rst_n,        // synchronous, active low
+    input  logic        en,           // asynchronous, active high
     input  logic [15:0] fine,         // t_i = s_i > 0
     input  logic [5:0]  coarse,       // thresholds at x = 0, 8, 24, 40, 56, 64
     input  logic        test_mode,
@@ -11,8 +15,57 @@ module backend (
     output logic [5:0]  code,
     output logic        over,
     output logic        under,
+    output logic        valid,
+    output logic        boost,
     output logic        scan_out
 );
+
+  // ENABLE SYNCHRONIZER
+  // EN low clears both flops at once. Its rise reaches en_sync on the second CLK edge,
+  // and en_sync releases every other flop, so they all leave reset on one edge.
+  logic en_meta;
+  logic en_sync;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en)
+      {en_sync, en_meta} <= 2'b00;
+    else
+      {en_sync, en_meta} <= {en_meta, 1'b1};
+  end
+
+  // CLOCK GATE
+  logic gated_clk;
+
+  clock_gate root_gate (.clk(clk), .enable(en_sync), .gated_clk(gated_clk));
+
+  // WAKE-UP COUNTER
+  // Cycle n is the n-th rising CLK edge after EN rises. en_sync rises on cycle 2 and the
+  // gated clock's first edge is cycle 3, so the counter holds k after cycle k + 2. VALID
+  // and the first real code appear together on cycle WAKE_CYCLES + 3 (19 for 16), and
+  // that code is the sample taken on cycle WAKE_CYCLES + 1. BOOST is high from the rise
+  // of EN until cycle BOOST_CYCLES + 2 (10 for 8).
+  localparam int LAST_COUNT = WAKE_CYCLES > BOOST_CYCLES ? WAKE_CYCLES : BOOST_CYCLES;
+
+  logic [$clog2(LAST_COUNT + 1)-1:0] wake_count;
+  logic awake;
+  logic boost_done;
+
+  always_ff @(posedge gated_clk or negedge en_sync) begin
+    if (!en_sync) begin
+      wake_count <= '0;
+      boost_done <= 1'b0;
+    end else begin
+      if (wake_count < LAST_COUNT) wake_count <= wake_count + 1'b1;
+      if (wake_count >= BOOST_CYCLES - 1) boost_done <= 1'b1;
+    end
+  end
+
+  assign awake = wake_count >= WAKE_CYCLES;
+
+  // BOOST
+  // Taken from the pin so that it rises with EN, before the clock gate opens. boost_done
+  // is cleared while EN is low, so BOOST cannot glitch.
+  assign boost = en & ~boost_done;
 
   // COMPARATOR REGISTERS
   // primed marks registers that hold a conversion. The cleared ones decode as an input
@@ -21,8 +74,12 @@ module backend (
   logic [5:0]  coarse_q;
   logic        primed;
 
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
+  always_ff @(posedge gated_clk or negedge en_sync) begin
+    if (!en_sync) begin
+      fine_q   <= '0;
+      coarse_q <= '0;
+      primed   <= 1'b0;
+    end else if (!rst_n) begin
       fine_q   <= '0;
       coarse_q <= '0;
       primed   <= 1'b0;
@@ -70,16 +127,25 @@ module backend (
 
   // OUTPUT REGISTERS
   // A flag needs t_0 to agree with it, so a coarse comparator that is a fraction of an
-  // LSB off at either end of the range raises no flag.
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
+  // LSB off at either end of the range raises no flag. Until the counter has run out the
+  // analog part is still settling, so its codes are held at 0. VALID follows primed, so
+  // it is also low while rst_n holds the code at 0 and on the edge after.
+  always_ff @(posedge gated_clk or negedge en_sync) begin
+    if (!en_sync) begin
       code  <= '0;
       over  <= 1'b0;
       under <= 1'b0;
+      valid <= 1'b0;
+    end else if (!rst_n || !awake) begin
+      code  <= '0;
+      over  <= 1'b0;
+      under <= 1'b0;
+      valid <= 1'b0;
     end else begin
       code  <= value < 0 ? 6'd0 : value > 63 ? 6'd63 : value[5:0];
       under <= primed && value < 0 && !therm[0];
       over  <= primed && value > 63 && therm[0];
+      valid <= primed;
     end
   end
 
@@ -88,8 +154,10 @@ module backend (
   // above fine bits, and each later clock shifts them out from bit 0.
   logic [21:0] scan_q;
 
-  always_ff @(posedge clk) begin
-    if (!rst_n)
+  always_ff @(posedge gated_clk or negedge en_sync) begin
+    if (!en_sync)
+      scan_q <= '0;
+    else if (!rst_n)
       scan_q <= '0;
     else if (test_mode && strobe)
       scan_q <= {coarse_q, fine_q};

@@ -4,6 +4,7 @@
 module harness (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        en,
     input  logic        test_mode,
     input  logic        strobe,
     input  logic        raw_select,       // 1: raw_fine and raw_coarse replace the model's states
@@ -15,6 +16,8 @@ module harness (
     output logic [5:0]  code,
     output logic        over,
     output logic        under,
+    output logic        valid,
+    output logic        boost,
     output logic        scan_out
 );
 
@@ -31,6 +34,7 @@ module harness (
   backend dut (
       .clk      (clk),
       .rst_n    (rst_n),
+      .en       (en),
       .fine     (raw_select ? raw_fine : model_fine),
       .coarse   (raw_select ? raw_coarse : model_coarse),
       .test_mode(test_mode),
@@ -38,6 +42,8 @@ module harness (
       .code     (code),
       .over     (over),
       .under    (under),
+      .valid    (valid),
+      .boost    (boost),
       .scan_out (scan_out)
   );
 

@@ -6,7 +6,8 @@ from xml.etree import ElementTree
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-SOURCES = [ROOT / "model" / "fold_adc_analog.sv", ROOT / "rtl" / "backend.sv", HERE / "harness.sv"]
+SOURCES = [ROOT / "model" / "fold_adc_analog.sv", ROOT / "rtl" / "clock_gate.sv", ROOT / "rtl" / "backend.sv",
+           HERE / "harness.sv"]
 TOPLEVEL = "harness"
 TEST_MODULE = "backend_bench"
 SEED = 1

@@ -5,19 +5,23 @@ module backend_tb;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
+  logic        en;
   logic [15:0] fine = '0;
   logic [5:0]  coarse = '0;
   logic        test_mode = 1'b0;
   logic        strobe = 1'b0;
   logic [5:0]  code;
-  logic        over, under, scan_out;
+  logic        over, under, valid, boost, scan_out;
 
   int passed = 0;
   int failed = 0;
+  int cycle = 0;                                   // rising edges since EN rose
 
   backend dut (.*);
 
   always #5 clk = ~clk;
+
+  always @(posedge clk) cycle++;
 
   // IDEAL FOLDING SIGNALS
   // Each folder pair is a clipped ramp 8 LSB wide, so a folder is an exact triangle
@@ -90,6 +94,11 @@ module backend_tb;
   int edge_bit, distance;
 
   initial begin
+    // POWER-UP
+    // EN low clears every flop, then rises before the first edge.
+    #1 en = 1'b0;
+    #1 en = 1'b1;
+
     // RESET
     fine = '1;
     coarse = '1;
@@ -105,6 +114,19 @@ module backend_tb;
     end
     @(negedge clk);
     rst_n = 1'b1;
+
+    // WAKE-UP
+    // VALID rises on cycle WAKE_CYCLES + 3, and BOOST falls on cycle BOOST_CYCLES + 2.
+    while (cycle < dut.WAKE_CYCLES + 3) begin
+      @(posedge clk);
+      #1;
+      if (valid === (cycle >= dut.WAKE_CYCLES + 3) && boost === (cycle < dut.BOOST_CYCLES + 2))
+        passed++;
+      else begin
+        failed++;
+        $display("FAIL wake-up cycle %0d: valid %b boost %b", cycle, valid, boost);
+      end
+    end
 
     // EVERY CODE AT ITS CENTRE
     for (int k = 0; k < 64; k++) begin
