@@ -6,7 +6,7 @@ export DESIGN_NAME = backend
 export DESIGN_NICKNAME = backend
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/backend.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/clock_gate.sv $(PROJECT_ROOT)/rtl/backend.sv
 export SDC_FILE = $(FLOW_INPUTS)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -20,6 +20,12 @@ export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
+
+# CLOCK TREE
+# The tree ahead of the clock gate keeps running with EN low. With clkbuf_16, which CTS
+# picks by default, the back end drew 0.22 mW with EN low at the fast corner, against
+# 0.13 mW with these.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 
 # REPAIR
 # The flow times without the 5 % derate of the final check, so setup is repaired

@@ -42,6 +42,30 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
+
+# RECOVERY AND REMOVAL
+# One line a flop released by en_sync. The path from the en pin is false.
+foreach {{delay check}} {{max recovery min removal}} {{
+  foreach path_end [find_timing_paths -path_group asynchronous -path_delay $delay \
+                      -group_path_count 1000 -endpoint_path_count 1] {{
+    puts [format "%s slack %.4f %s" $check [get_property $path_end slack] \
+            [get_full_name [get_property $path_end endpoint]]]
+  }}
+}}
+report_checks -path_group asynchronous -path_delay max -format full_clock_expanded -digits 3
+report_checks -path_group asynchronous -path_delay min -format full_clock_expanded -digits 3
+
+# POWER WITH EN LOW
+# Case analysis on en crashes the power propagation of this OpenSTA, so the state is
+# set as activities instead: inputs quiet, every flop and the clock gate's output held.
+# CLK still runs the tree ahead of the gate and the synchronizer.
+set_power_activity -input -activity 0
+set_power_activity -pins [get_pins -of_objects [all_registers -cells] -filter "direction == output"] \
+  -activity 0 -duty 0
+set_power_activity -pins [get_pins -of_objects [get_cells -filter "ref_name =~ *dlclkp*"] \
+  -filter "direction == output"] -activity 0 -duty 0
+puts "power with en low"
+report_power -digits 4
 puts "sta finished"
 """
 
@@ -51,6 +75,16 @@ class FlowError(Exception):
 
 
 # REPORT PARSING
+def slack_value(name, value):
+    try:
+        slack = float(value)
+    except ValueError:
+        raise FlowError(f"{name} is not a number: {value!r}") from None
+    if slack != slack or abs(slack) == float("inf"):
+        raise FlowError(f"{name} is {value}: no constrained path")
+    return slack
+
+
 def parse_worst_slacks(text):
     """Worst setup and hold slack (ns) from report_worst_slack -max and -min."""
     found = {}
@@ -61,12 +95,7 @@ def parse_worst_slacks(text):
         kind, value = match.groups()
         if kind in found:
             raise FlowError(f"worst slack {kind} is reported twice")
-        try:
-            found[kind] = float(value)
-        except ValueError:
-            raise FlowError(f"worst slack {kind} is not a number: {value!r}") from None
-        if found[kind] != found[kind] or abs(found[kind]) == float("inf"):
-            raise FlowError(f"worst slack {kind} is {value}: no constrained path")
+        found[kind] = slack_value(f"worst slack {kind}", value)
     for kind in ("max", "min"):
         if kind not in found:
             raise FlowError(f"no 'worst slack {kind}' line in the timing report")
@@ -75,6 +104,24 @@ def parse_worst_slacks(text):
 
 def worst_slack(setup, hold):
     return min(setup, hold)
+
+
+def parse_async_slacks(text):
+    """Worst recovery and removal slack (ns) over the endpoint lines of the flops
+    released by the synchronized EN."""
+    found = {"recovery": {}, "removal": {}}
+    for line in text.splitlines():
+        match = re.match(r"(recovery|removal) slack (\S+) (\S+)\s*$", line)
+        if not match:
+            continue
+        check, value, endpoint = match.groups()
+        if endpoint in found[check]:
+            raise FlowError(f"{check} check at {endpoint} is reported twice")
+        found[check][endpoint] = slack_value(f"{check} slack at {endpoint}", value)
+    for check, slacks in found.items():
+        if not slacks:
+            raise FlowError(f"no {check} slack line in the timing report")
+    return min(found["recovery"].values()), min(found["removal"].values())
 
 
 def parse_route_violations(metrics_text, drc_report_text):
@@ -115,6 +162,24 @@ def parse_total_power(report_text):
     if not totals:
         raise FlowError("the report_power section has no Total line")
     return max(totals)
+
+
+def parse_en_low_power(report_text):
+    """Total power (uW) of the report_power that follows the 'power with en low' line."""
+    section = report_text.split("power with en low\n", 1)
+    if len(section) < 2:
+        raise FlowError("no power report with EN low in the timing log")
+    for line in section[1].splitlines():
+        if not line.startswith("Total"):
+            continue
+        fields = line.split()
+        if len(fields) < 6 or fields[5] != "100.0%":
+            raise FlowError(f"unreadable power total with EN low: {line!r}")
+        try:
+            return float(fields[4]) * 1e6
+        except ValueError:
+            raise FlowError(f"unreadable power total with EN low: {line!r}") from None
+    raise FlowError("the power report with EN low has no Total line")
 
 
 def parse_design_metrics(metrics_text):
@@ -188,7 +253,7 @@ def time_corner(work, flow_home, pdk_root, results, corner, liberty, rcx_rules):
     text = log_path.read_text()
     if "sta finished" not in text:
         raise FlowError(f"the {corner} timing run stopped early, see {log_path}")
-    return parse_worst_slacks(text)
+    return text
 
 
 def main():
@@ -210,13 +275,20 @@ def main():
     figures["route_violations"] = parse_route_violations(
         read_text(logs / "5_2_route.json"), read_text(reports / "5_route_drc.rpt"))
 
+    en_low_power = []
     for corner, liberty, rcx_rules in STA_CORNERS:
-        setup, hold = time_corner(work, flow_home, pdk_root, results, corner, liberty, rcx_rules)
+        text = time_corner(work, flow_home, pdk_root, results, corner, liberty, rcx_rules)
+        setup, hold = parse_worst_slacks(text)
+        recovery, removal = parse_async_slacks(text)
         figures[f"slack_{corner}_ns"] = worst_slack(setup, hold)
         figures[f"setup_{corner}_ns"] = setup
         figures[f"hold_{corner}_ns"] = hold
+        figures[f"recovery_slack_{corner}_ns"] = recovery
+        figures[f"removal_slack_{corner}_ns"] = removal
+        en_low_power.append(parse_en_low_power(text))
 
     figures["power_mw"] = parse_total_power(read_text(reports / "6_finish.rpt"))
+    figures["power_en_low_uw"] = max(en_low_power)
     figures.update(parse_design_metrics(read_text(logs / "6_report.json")))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

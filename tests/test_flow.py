@@ -66,6 +66,49 @@ def test_empty_timing_log_fails():
         run_flow.parse_worst_slacks("")
 
 
+# RECOVERY AND REMOVAL
+def test_async_slacks():
+    recovery, removal = run_flow.parse_async_slacks(case("flow_sta_async.txt"))
+    assert recovery == pytest.approx(8.9614, abs=1e-6)
+    assert removal == pytest.approx(0.0481, abs=1e-6)
+
+
+def test_async_slacks_in_either_order():
+    lines = case("flow_sta_async.txt").splitlines()
+    for ordered in (sorted(lines), sorted(lines, reverse=True)):
+        recovery, removal = run_flow.parse_async_slacks("\n".join(ordered))
+        assert recovery == pytest.approx(8.9614, abs=1e-6)
+        assert removal == pytest.approx(0.0481, abs=1e-6)
+
+
+def test_async_slacks_keep_a_negative_slack():
+    text = case("flow_sta_async.txt").replace("removal slack 0.3831", "removal slack -0.0120")
+    assert run_flow.parse_async_slacks(text)[1] == pytest.approx(-0.012, abs=1e-6)
+
+
+def test_garbled_async_slack_fails():
+    with pytest.raises(FlowError, match="not a number"):
+        run_flow.parse_async_slacks(case("flow_sta_async_garbled.txt"))
+
+
+def test_missing_removal_lines_fail():
+    text = "\n".join(line for line in case("flow_sta_async.txt").splitlines()
+                     if not line.startswith("removal"))
+    with pytest.raises(FlowError, match="no removal slack"):
+        run_flow.parse_async_slacks(text)
+
+
+def test_endpoint_reported_twice_fails():
+    text = case("flow_sta_async.txt") + "recovery slack 9.0000 valid$_DFF_PN0_/RESET_B\n"
+    with pytest.raises(FlowError, match="twice"):
+        run_flow.parse_async_slacks(text)
+
+
+def test_log_without_async_checks_fails():
+    with pytest.raises(FlowError, match="no recovery slack"):
+        run_flow.parse_async_slacks(case("flow_sta_slow.txt"))
+
+
 # ROUTE VIOLATIONS
 def test_clean_route():
     assert run_flow.parse_route_violations(case("flow_route_metrics.txt"), "") == 0
@@ -111,6 +154,32 @@ def test_garbled_power_fails():
 def test_report_without_power_fails():
     with pytest.raises(FlowError, match="report_power"):
         run_flow.parse_total_power(case("flow_sta_slow.txt"))
+
+
+# POWER WITH EN LOW
+def test_en_low_power():
+    assert run_flow.parse_en_low_power(case("flow_sta_async.txt")) == pytest.approx(221.04)
+
+
+def test_en_low_power_skips_the_normal_report():
+    text = case("flow_power_fast_first.txt") + case("flow_sta_async.txt")
+    assert run_flow.parse_en_low_power(text) == pytest.approx(221.04)
+
+
+def test_garbled_en_low_power_fails():
+    with pytest.raises(FlowError, match="unreadable power total"):
+        run_flow.parse_en_low_power(case("flow_power_en_low_garbled.txt"))
+
+
+def test_log_without_en_low_power_fails():
+    with pytest.raises(FlowError, match="no power report with EN low"):
+        run_flow.parse_en_low_power(case("flow_sta_slow.txt"))
+
+
+def test_en_low_power_without_total_fails():
+    text = case("flow_sta_async.txt").split("Total")[0]
+    with pytest.raises(FlowError, match="no Total line"):
+        run_flow.parse_en_low_power(text)
 
 
 # AREA AND CELLS
