@@ -4,6 +4,7 @@ SIGNOFF    ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/rtl/backend_cosim.vvp
+WAKE_VVP := build/rtl/backend_cosim_wake.vvp
 
 GDS     := build/layout/folder_bank.gds
 MAGIC   := build/extracted/folder_bank.spice
@@ -21,7 +22,13 @@ typical: $(VVP) $(GDS)
 	@cat build/signoff/typical/spec/table.md
 
 # BACK END
+# The conversion benches start awake, as their operating point has EN high; the wake-up
+# and power-down benches take the back end as it leaves EN low.
 $(VVP): rtl/clock_gate.sv rtl/backend.sv rtl/backend_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -DAWAKE -o $@ $^
+
+$(WAKE_VVP): rtl/clock_gate.sv rtl/backend.sv rtl/backend_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
@@ -59,7 +66,7 @@ unit: rtl-test py-test
 
 # SIGN-OFF
 # Every configuration is run whole, and the first failure is kept for the exit code.
-signoff-run: $(VVP) $(GDS)
+signoff-run: $(VVP) $(WAKE_VVP) $(GDS)
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \

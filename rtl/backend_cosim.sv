@@ -22,4 +22,23 @@ module backend_cosim (
       .boost    (outputs[10])
   );
 
+`ifdef AWAKE
+  // The conversion benches start from an operating point with EN high, so the back end
+  // starts awake as well: synchronizer, clock gate and wake-up counter are set before
+  // the first clock edge and then run freely.
+  initial begin
+    force core.en_meta = 1'b1;
+    force core.en_sync = 1'b1;
+    force core.root_gate.enable_latched = 1'b1;
+    force core.wake_count = '1;
+    force core.boost_done = 1'b1;
+    #1;
+    release core.en_meta;
+    release core.en_sync;
+    release core.root_gate.enable_latched;
+    release core.wake_count;
+    release core.boost_done;
+  end
+`endif
+
 endmodule
