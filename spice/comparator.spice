@@ -2,9 +2,17 @@
 * PREAMP BIAS
 * The tail is mirrored from a resistor reference inside the cell, so the preamp current does
 * not follow the input common mode, which moves with the ring and the supply.
-xrref VDD bias VSS sky130_fd_pr__res_high_po_0p35 l=120   $ about 9 uA at tt
+xrref rref_top bias VSS sky130_fd_pr__res_high_po_0p35 l=120   $ about 9 uA at tt
 xbias bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xpre_tail pre_tail bias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9   $ wide for 0.12 V of VDSAT, the ring sits at 0.91 V at ss_hot
+
+* POWER DOWN
+* With EN low the reference is cut at its top and bias is held at VSS, so the diode and the
+* tail carry no current and the preamp outputs rest at VDD through their loads.
+xen_n en_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_p en_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrref_on rref_top en_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=2.32 pd=0.56 ps=17.16   $ takes 0.3 % of the tail current at ss, -40 C, where w=1 took 2.9 %
+xbias_off bias en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PREAMP
 xpre_inp amp_n INP pre_tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.75 nf=2 ad=0.84 as=1.74 pd=0.56 ps=13.16   $ 4.5 um2 sets the offset, and its gate capacitance loads the ring
