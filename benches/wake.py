@@ -28,6 +28,12 @@ OFF_CYCLES = 5
 CLOCK_START = (OFF_CYCLES + 0.5) * PERIOD
 OFF_SAVED = ["v(clk)", "v(en)"]
 
+# With EN low the comparators sit in reset and their output latches hold, so the operating
+# point would rest each latch on its balance point, which draws about 25 uA a latch and which
+# noise resolves at once on a real part. The latches start from a defined state instead.
+LATCH_START = ".ic " + " ".join(
+    [f"v(fine{signal})=0" for signal in range(16)] + [f"v(coarse{number})=0" for number in range(6)]) + "\n"
+
 
 class WakeError(Exception):
     pass
@@ -41,7 +47,7 @@ def wake_deck(header, netlist, vdd):
         points += [(change, points[-1][1]), (change + EDGE, vd)]
     plus = " ".join(f"{t:.4e} {0.9 + vd / 2:.6f}" for t, vd in points)
     minus = " ".join(f"{t:.4e} {0.9 - vd / 2:.6f}" for t, vd in points)
-    stimulus = (f"ven en_src 0 pwl(0 0 {EN_RISE:.4e} 0 {EN_RISE + EDGE:.4e} {vdd})\n"
+    stimulus = (LATCH_START + f"ven en_src 0 pwl(0 0 {EN_RISE:.4e} 0 {EN_RISE + EDGE:.4e} {vdd})\n"
                 "vtest_mode test_mode 0 0\nvstrobe strobe 0 0\n"
                 f"vinp_src vinp_src 0 pwl({plus})\nvinn_src vinn_src 0 pwl({minus})\n")
     stop = first_edge_after(EN_RISE) + (CYCLES - 1) * PERIOD + 0.95 * PERIOD
@@ -57,7 +63,7 @@ def first_edge_after(time):
 
 def off_deck(header, netlist):
     window = OFF_CYCLES * PERIOD
-    stimulus = "ven en_src 0 0\nvtest_mode test_mode 0 0\nvstrobe strobe 0 0\n" \
+    stimulus = LATCH_START + "ven en_src 0 0\nvtest_mode test_mode 0 0\nvstrobe strobe 0 0\n" \
                "vinp_src vinp_src 0 0.9\nvinn_src vinn_src 0 0.9\n"
     measures = (f"meas tran stopped_current avg i(vdd) from=0 to={window:.4e}\n"
                 f"meas tran running_current avg i(vdd) from={CLOCK_START + 0.5 * PERIOD:.4e} "

@@ -1,13 +1,15 @@
 .subckt clock_gen VDD VSS CLK EN PHI PHIB CLKCMP
 * ENABLE GATE
 * CLK is gated before it splits, so the comparator clock and the close delay carry the
-* same two gate delays and the close margin keeps its value. With EN low clk_gated stays
-* low, which leaves the switches tracking and the comparators evaluating with their latches
-* decided. Neither draws static current once the comparators' preamp bias is off.
-xgaten1 clk_gated_n CLK gate_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgaten2 gate_stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgatep1 clk_gated_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgatep2 clk_gated_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same two gate delays and the close margin keeps its value. With EN low clk_gated is held
+* high, whatever CLK does, so the comparators sit in reset and the switches hold. A latch
+* left evaluating with both inputs at VDD would rest on its balance point.
+xenn en_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenp en_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgaten1 clk_gated_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgaten2 clk_gated_n en_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgatep1 gate_stack en_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgatep2 clk_gated_n CLK gate_stack VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ CLK nearest the output
 xclkn clk_gated clk_gated_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.56 as=1.16 pd=0.56 ps=9.16   $ fan-out of about 3 into the gates that CLK drove from 50 Ohm before
 xclkp clk_gated clk_gated_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=2.32 pd=0.56 ps=17.16
 
