@@ -10,7 +10,7 @@ GDS     := build/layout/folder_bank.gds
 MAGIC   := build/extracted/folder_bank.spice
 MERGED  := build/extracted/folder_bank_merged.spice
 
-.PHONY: all typical layout merged test unit rtl-test py-test signoff-run results plots crossed records clean
+.PHONY: all typical layout merged test unit rtl-test py-test signoff-run results plots crossed records power-down-blocks clean
 
 # TYPICAL CONVERSION
 all: typical
@@ -100,6 +100,13 @@ records: $(VVP) $(GDS)
 	$(SIGNOFF) sim benches/records/fold_adc.toml records --corner tt,ss_hot,ss_cold -j 3 \
 	  --out build/records
 	$(PYTHON) tools/model_records.py build/records/spec/records doc/model-records.md doc/plots
+
+# POWER-DOWN BLOCKS
+# The bias wake-up on the static chain and the comparator and clock generator off currents
+# at the four corners, outside CI.
+power-down-blocks: $(GDS)
+	$(SIGNOFF) sim benches/blocks/fold_adc.toml bias_wake comparator_off \
+	  --corner tt,ss_hot,ss_cold,ff_hot --samples 0 -j 4 --out build/power-down-blocks
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ fold_adc bias wake-up from power-down: settling of the bias lines and fine signa
 .include ../spice/static_chain.spice
 .include direct_input.inc
 
-.param boost_cycles = 10   $ NPRE lands 91 ns after EN at ss_cold
+.param boost_cycles = 10   $ the back end's BOOST_CYCLES
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -19,10 +19,11 @@ rbias_out ibias_supply ibias 10meg
 
 * ENABLE AND BOOST
 * EN from the pin through 50 Ohm. BOOST from the back end's output cell (1 kOhm, 20 fF of
-* wire), high from 300 ps after EN for boost_cycles clock cycles.
+* wire), high from 300 ps after EN for boost_cycles + 1 clock cycles, the shortest that the
+* back end gives, when EN rises just before a clock edge.
 ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})
 ren en_src en 50
-vboost boost_src 0 pwl(0 0 5.3n 0 5.35n {vdd} {5.3n + boost_cycles * 10n} {vdd} {5.35n + boost_cycles * 10n} 0)
+vboost boost_src 0 pwl(0 0 5.3n 0 5.35n {vdd} {5.3n + (boost_cycles + 1) * 10n} {vdd} {5.35n + (boost_cycles + 1) * 10n} 0)
 rboost boost_src boost 1k
 cw_boost boost 0 20f
 

@@ -383,3 +383,67 @@ covered by a run of the built network.
        every transition and that the network, which sits before the comparators, cannot
        dilute.
      - the faults check: comparator_input_narrow fails model_sndr at both slow corners
+
+Review of power-down
+--------------------
+
+The plan for EN and VALID was read with gate areas and line currents of the built bias,
+and with the back end's reset and clock as they were. Each finding changed the plan, and
+each is covered by a run of the built mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 6 30 18
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - D1
+     - From all-off each bias line slews rather than settles: NPRE carries the gates of
+       the preamp tails and charges on about 10 uA, NFOLD and PTRIM on 20 uA, so at
+       ss_cold the first code within 1 LSB would come 30 to 100 cycles after EN.
+     - B
+     - A start-up boost in the bias: for each slow line a branch of K copies of its feed
+       and its diode, tapped onto the line while BOOST is high, so the line charges K
+       times faster toward its own voltage. The back end holds BOOST from EN's rise to
+       cycle 12, and VALID low until cycle 15.
+     - ``wake`` row wake_up_cycles at every corner
+   * - D2
+     - The back end reset only synchronously: CODE and OVER stayed on the pins through a
+       power-down, the outputs were unknown at power-on with no clock, EN rising in the
+       setup window let flops leave reset on different edges, and comparators deciding
+       on their offsets during wake-up raised flags.
+     - B
+     - EN low resets the back end asynchronously through a two-flop synchronizer that
+       releases every other flop on one edge; a wake-up counter holds CODE at 0, both
+       flags and VALID low.
+     - ``reset`` row backend_reset (EN low with no clock edge, EN rising at several
+       phases); ``logic`` row backend_bench; ``flow`` recovery and removal slacks
+   * - D3
+     - An off current read with CLK running counts the back end's clock tree, which
+       ngspice does not see, and an IBIAS drawn from VDD puts 20 uA into the figure of a
+       perfect part.
+     - B
+     - The back end's clock is gated at its root on the synchronized EN; the row is read
+       with CLK stopped and IBIAS from its own supply, and the figure with CLK running
+       and the flow's power with EN low are printed beside it.
+     - ``power_down`` row power_down_current (tt) and its printed ff_hot figure;
+       ``flow`` power_en_low_uw
+   * - D4
+     - The dVGS/R cell's gate and each comparator's bias node, left unpulled, drain
+       through their own diodes, about 1.1 to 1.6 uA at tt.
+     - B
+     - Every diode node of the bias is pulled to its off rail, and each comparator cuts
+       its resistor reference with a series switch and pulls its bias node to VSS.
+     - ``power_down`` row power_down_current; the planted fault
+       comparator_switch_polarity fails it
+   * - D5
+     - Three wakes a corner of 36 cycles plus 30 cycles for the current would add about
+       37 CPU-minutes to CI.
+     - B
+     - One wake a corner from the EN-low operating point with the input stepping between
+       three levels, 20 cycles; the off current from the EN-low operating point over 10
+       cycles at two corners.
+     - CI time in doc/notes/ci-time.md

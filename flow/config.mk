@@ -29,7 +29,9 @@ export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 
 # REPAIR
 # The flow times without the 5 % derate of the final check, so setup is repaired
-# to 0.5 ns, about 5 % of the longest path at the slow corner.
-export HOLD_SLACK_MARGIN = 0.1
+# to 0.5 ns, about 5 % of the longest path at the slow corner. Hold is repaired to 0.3 ns,
+# because the gated clock reaches the flops about 1.4 ns after CLK, against 0.5 ns of
+# minimum input delay on the microcontroller's ports, and 0.1 ns left 34 ps after derating.
+export HOLD_SLACK_MARGIN = 0.3
 export SETUP_SLACK_MARGIN = 0.5
 export TNS_END_PERCENT = 100

@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module backend #(
-    parameter int WAKE_CYCLES  = 12,  // 1 or more; at ss_cold the wake bench fails at 9 and passes at 11
-    parameter int BOOST_CYCLES = 9    // 1 or more; the bias lines land 91 ns after EN at ss_cold
+    parameter int WAKE_CYCLES  = 12,  // 1 or more; 10 is the least the wake bench passed with at ss_cold
+    parameter int BOOST_CYCLES = 10   // 1 or more; the bias lines land 91 ns after EN at ss_cold
 ) (
     input  logic        clk,
     input  logic        rst_n,        // synchronous, active low
@@ -43,7 +43,7 @@ module backend #(
   // gated clock's first edge is cycle 3, so the counter holds k after cycle k + 2. VALID
   // and the first real code appear together on cycle WAKE_CYCLES + 3 (15 for 12), and
   // that code is the sample taken on cycle WAKE_CYCLES + 1. BOOST is high from the rise
-  // of EN until cycle BOOST_CYCLES + 2 (11 for 9).
+  // of EN until cycle BOOST_CYCLES + 2 (12 for 10).
   localparam int LAST_COUNT = WAKE_CYCLES > BOOST_CYCLES ? WAKE_CYCLES : BOOST_CYCLES;
 
   logic [$clog2(LAST_COUNT + 1)-1:0] wake_count;

@@ -11,10 +11,12 @@ states through a scan mode.
 ```
  VINP/VINN -> track_hold -> preamp_array ---------------------------> folder_bank -> 16 fine comparators --+
                              17 preamps, 2 extrapolating dummies      (4 folders,                           +--> backend -> CODE[5:0]
-                             at each end, averaging network R_A       ring by 4)                           |     OVER UNDER SCAN_OUT
-                                ^ taps        |                                                             |
- VREFT/VREFB -> ladder + 5-bit trim DAC -------+   preamps at x = 0, 8, 24, 40, 56, 64 -> 6 coarse comparators --+
- CLK -> clock_gen -> T/H phases, comparator clock          IBIAS -> bias -> preamp tails (dVGS/R cell), folders, DAC
+                             at each end, averaging network R_A       ring by 4)                           |     OVER UNDER VALID
+                                ^ taps        |                                                             |     SCAN_OUT
+ VREFT/VREFB -> ladder + 5-bit trim DAC -------+   preamps at x = 0, 8, 24, 40, 56, 64 -> 6 coarse comparators --+       |
+ CLK -> clock_gen (EN gate) -> T/H phases, comparator clock                                                      BOOST  |
+ IBIAS -> bias (EN switches, start-up boost) -> preamp tails (dVGS/R cell), folders, DAC    <---------------------------+
+ EN -> clock_gen, bias, fine comparators' references, backend (asynchronous reset, wake-up counter)
 ```
 
 The track-and-hold holds while CLK is high. The comparators evaluate on the falling edge
@@ -28,6 +30,14 @@ preamps see it as if it went on. Inside the network the gain at a crossing is 3.
 Four cross-coupled folders fold four times each, and a resistive ring interpolates by 4
 between them, wrapping from F3 to the inverted F0, to give 16 fine signals. The back end decodes the cyclic
 thermometer code with bubble correction and aligns it with the coarse comparators.
+
+EN low powers the converter down: the bias lines go to their off rails, each fine
+comparator cuts its resistor reference, the clock is gated where it enters clock_gen, and
+the back end is reset asynchronously with its clock gated at the root. The converter then
+draws 0.057 uA from VDD at tt with CLK stopped (power_down bench, schematic). After EN
+rises, a start-up boost in the bias charges the bias lines until cycle 12, and the back end
+raises VALID with the first code that is within 1 LSB, on cycle 15 at every corner
+(wake bench, schematic, 100 MS/s). IBIAS and the ladder are not switched.
 
 ## Results
 
@@ -115,6 +125,7 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | `make layout` | Draws the folder bank into build/layout/folder_bank.gds. |
 | `make merged` | Writes Magic's extraction of the folder bank with its fingers merged (build/extracted/folder_bank_merged.spice), which CI does not use yet (doc/notes/folder-bank-merged-fingers.md). |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of benches/crossed/corners.toml, outside CI. |
+| `make power-down-blocks` | Runs the bias wake-up bench on the static chain and the off currents of one comparator and the clock generator at the four corners, outside CI. |
 | `make records` | Runs the model's long records outside CI (linearity from a 1/64 LSB ramp, SNDR up to 50 MHz at tt, ss_hot and ss_cold) and rewrites doc/model-records.md and its plots. |
 | `make plots` | Redraws the plots of the datasheet from the last `signoff run`. |
 
@@ -139,14 +150,17 @@ signoff/pending with its reason.
 | IBIAS | analog in | 20 uA sourced into the pin |
 | CLK | digital in | 100 MS/s, high holds; also the back end's clock |
 | TRIM0..TRIM4 | digital in | full-scale trim, code 16 nominal |
+| EN | digital in | converter on, active high; low powers it down and resets the back end asynchronously |
 | RST_N | digital in | synchronous reset of the back end, active low |
 | TEST_MODE, STROBE | digital in | scan readout of the comparator states |
 | CODE[5:0] | digital out | output code, two cycles after the sampling edge |
 | UNDER, OVER | digital out | input below x = 0 or above x = 64, with CODE at 0 or 63 |
+| VALID | digital out | high from the first code within 1 LSB after EN rises (cycle 15), low while EN is low |
 | SCAN_OUT | digital out | serial comparator states in test mode |
 
 The analog top (spice/fold_adc.spice) brings out the 22 comparator latches FINE0..FINE15
-and COARSE0..COARSE5, which the back end (rtl/backend.sv) registers.
+and COARSE0..COARSE5, which the back end (rtl/backend.sv) registers, and takes BOOST from
+the back end.
 
 ## Layout of the repository
 

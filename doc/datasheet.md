@@ -31,15 +31,15 @@ after the sampling edge.
 |---|---|
 | track_hold | lvt transmission gates (NMOS 60/0.35, PMOS 90/0.35) with dummies of 0.612 (NMOS) and 0.541 (PMOS) of the gate in antiphase, 0.75 pF MIM hold capacitors |
 | ladder | 16 res_high_po segments of 625 Ohm, 78 Ohm end resistors, 5-bit current DAC of 3.125 uA units at both ends, which carries the 50 uA ladder current from VDD at code 16 |
-| bias | mirrors of IBIAS, and a dVGS/R cell (K = 16, res_high_po source resistor of the preamp load's width) for the preamp tails |
+| bias | mirrors of IBIAS, and a dVGS/R cell (K = 16, res_high_po source resistor of the preamp load's width) for the preamp tails; EN switches that put every line on its off rail, and a start-up boost of K = 4 to 80 copies of each feed and diode, tapped onto the lines while BOOST is high |
 | static_chain | bias, ladder, the preamp array and the folder bank, one subcircuit used by the top and the block benches |
 | preamp_array | 17 preamps and two extrapolating dummies at each end, res_high_po averaging resistors R_A = R_L between neighbouring outputs, and an end termination of two sized resistors and a shunt across the outer dummy |
 | preamp (17) | two lvt pairs W=44 L=0.35 on 7.4 kOhm res_high_po loads, a tail of about 59 uA for each pair, a 9 fF MIM capacitor from each input to the opposite output |
 | preamp_dummy (4) | a preamp on the end taps plus a second pair set between the end taps and the taps one or three steps in, whose tail current two PMOS sources put back into the outputs |
 | folder_bank | four folders of five pairs (W=12 L=1) at 100 uA, 2.74 kOhm loads (res_high_po 2.85 um wide), graded ring of 1.06 and 0.90 kOhm, drawn |
-| comparator (16 fine) | NMOS gain stage (W=6 L=0.75, 26 kOhm loads, gain about 5.8, 42 uA at tt) ahead of a strong-arm latch, inverters and a NAND SR latch |
+| comparator (16 fine) | NMOS gain stage (W=6 L=0.75, 26 kOhm loads, gain about 5.8, 42 uA at tt) ahead of a strong-arm latch, inverters and a NAND SR latch; a PMOS switch (8/0.15) in series with the resistor reference and a pull-down on its bias node for EN low |
 | coarse_comparator (6) | plain strong-arm latch, inverters and a NAND SR latch |
-| clock_gen | comparator clock, four long-channel inverters for the switch closing, matched PHI and PHIB drivers |
+| clock_gen | a NOR of CLK and the inverted EN with an inverter where CLK enters, the comparator clock, four long-channel inverters for the switch closing, matched PHI and PHIB drivers |
 
 ## Pins
 
@@ -51,24 +51,27 @@ after the sampling edge.
 | IBIAS | analog in | 20 uA sourced into the pin |
 | CLK | digital in | 100 MS/s, high holds; also the back end's clock |
 | TRIM0..TRIM4 | digital in | full-scale trim, code 16 nominal |
+| EN | digital in | converter on, active high; low powers it down and resets the back end asynchronously |
 | RST_N | digital in | synchronous reset of the back end, active low |
 | TEST_MODE, STROBE | digital in | scan readout of the comparator states |
 | CODE[5:0] | digital out | output code, two cycles after the sampling edge |
 | UNDER, OVER | digital out | input below x = 0 or above x = 64, with CODE at 0 or 63 |
+| VALID | digital out | high from the first code within 1 LSB after EN rises, low while EN is low |
 | SCAN_OUT | digital out | serial comparator states in test mode |
 
 The analog top (spice/fold_adc.spice) brings out the 22 comparator latches FINE0..FINE15
-and COARSE0..COARSE5, which the back end (rtl/backend.sv) registers.
+and COARSE0..COARSE5, which the back end (rtl/backend.sv) registers, and takes BOOST from
+the back end.
 
 ## Timing
 
 | Figure | tt | Worst | Run |
 |---|---|---|---|
-| CLK rise to switches open (t_open_ps) | 241 ps | 299 ps at ss_hot | clock_gen bench |
-| comparator clock to switches closing (close_margin_ps) | 696 ps | 523 ps at ff, -40 C, 1.89 V | clock_gen bench, rows switch_close_margin and switch_close_margin_cold |
+| CLK rise to switches open (t_open_ps), through the EN gate | 327 ps | 409 ps at ss_hot | clock_gen bench |
+| comparator clock to switches closing (close_margin_ps) | 697 ps | 521 ps at ff, -40 C, 1.89 V | clock_gen bench, rows switch_close_margin and switch_close_margin_cold |
 | fine comparator decision, 1 mV | 305 ps | 434 ps at ss_cold | comparator bench |
 | coarse comparator decision, 1 mV | 328 ps | 565 ps at ss_cold | comparator bench |
-| track time at 100 MS/s | 4.38 ns | 4.22 ns at ss_hot | clock_gen bench |
+| track time at 100 MS/s | 4.34 ns | 4.17 ns at ss_hot | clock_gen bench |
 | track time constant, from the tail of a full-scale step | 310 ps | 422 ps at ss_hot | track_hold bench, row hold_time_constant |
 | latency | 2 cycles | | rtl/backend.sv |
 
@@ -83,13 +86,15 @@ CODE[5:0]     X============ n-2 =============X============ n-1 ============X====
 Sample n is taken at rising edge n. The comparators decide it at the falling edge that
 follows, the back end registers their states at edge n+1, and CODE carries its code from
 edge n+2 (two cycles of latency). After RST_N is released, the first edge gives code 0
-with both flags low, and the code of the first real sample follows two edges later.
+with both flags and VALID low, and the code of the first real sample follows two edges
+later. VALID rises with the first code of a real sample. RST_N does not restart the
+wake-up count.
 
 The held value follows the input about one track time constant late, so the effective
-sampling instant is about t_open_ps minus tau_ps from the rising CLK edge: about 0.06 ns
-before the edge at tt and 0.12 ns before it at ss_hot. This is an estimate from the two
+sampling instant is about t_open_ps minus tau_ps from the rising CLK edge: about 0.02 ns
+after the edge at tt and 0.01 ns before it at ss_hot. This is an estimate from the two
 figures above, not a fit to a sampled sine; the model holds the same two figures. A bench
-that takes the ideal code at the edge itself carries this difference, about 0.06 LSB at
+that takes the ideal code at the edge itself carries this difference, about 0.02 LSB at
 the steepest point of the 4.81 MHz sine at tt.
 
 ## Performance
@@ -235,7 +240,70 @@ DNL 0.20 LSB (tt, 1/64 LSB ramp).
 | Part | Figure | Run |
 |---|---|---|
 | analog, from VDD with the ladder current excluded | 11.72 mW at tt | sine bench, row power (schematic, folder bank extracted); the extrapolating dummies' step pairs and common-mode sources add about 0.6 mA |
-| back end | 0.61 mW at the fast corner, 0.42 mW at the slow one | flow bench, report_power with the flow's default activity, an estimate |
+| back end | 0.62 mW, the larger of its two corners | flow bench, report_power with the flow's default activity, an estimate |
+
+## Power-down
+
+EN low turns the converter off. Every bias line goes to its off rail (PTRIM to VDD,
+NPRE, NFOLD, NTRIM and the dVGS/R cell's gate to VSS, with the PTRIM feed opened in
+series), each fine comparator cuts its resistor reference and grounds its bias node, and
+the clock is gated where it enters clock_gen, so the comparators sit in reset and the
+switches hold whatever CLK does. The back end is reset asynchronously, its clock is gated
+at the root, and CODE, OVER, UNDER, VALID and SCAN_OUT are 0. IBIAS and the ladder are
+not switched: the integrator turns them off.
+
+| Figure | tt | ff_hot | Run |
+|---|---|---|---|
+| VDD current, EN low, CLK stopped | 0.057 uA | 10.5 uA | power_down bench, row power_down_current (tt), schematic |
+| VDD current, EN low, CLK running | 0.044 uA | 10.5 uA | the same runs (off_current_clock_ua) |
+| back end, EN low, CLK running | 125 uW | | flow bench (power_en_low_uw, the larger of its two corners), an estimate from switching activities; the clock tree ahead of the root gate and the synchronizer keep running |
+
+At ff_hot the current is leakage, mostly of the 16 comparators' logic and reference
+switches (about 0.55 uA each) and of the clock generator's drivers
+(doc/notes/comparator-reference-switch.md); the specification holds the figure at tt.
+
+### Sequence
+
+1. Power-down: EN low, then CLK may stop, then IBIAS and the references may go.
+2. Power-up: VDD, VREFT, VREFB and IBIAS up and settled, CLK running, then EN high.
+   With EN low the IBIAS node carries the input diode and the gates of the boost's
+   IBIAS copies, about 2 pF, which 20 uA charges in about 0.1 us (an estimate, not a
+   run), so IBIAS should be on 1 us before EN rises. The benches start with IBIAS
+   settled.
+3. VALID rises with the first code that is within 1 LSB, and stays high until EN falls.
+
+### Wake-up
+
+EN passes a two-flop synchronizer on CLK, and the back end's clock starts on the third
+rising edge after EN (cycle 3). BOOST rises with EN and charges the bias lines through the
+boost copies until cycle 12, and the wake-up counter holds CODE at 0 and VALID low until
+cycle 15, which carries the code of the sample taken on cycle 13.
+
+```
+cycle      1   2   3   .. 11  12  13  14  15  16
+CLK       _/‾\_/‾\_/‾\ .. _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
+EN      _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+BOOST   _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________
+VALID   ___________________________________/‾‾‾‾‾‾‾‾‾
+CODE    ================= 0 ===============Xs13Xs14
+```
+
+| Corner | Bias lines and fine signals settled after EN | VALID and every code within 1 LSB from |
+|---|---|---|
+| tt | 79 ns | cycle 15 |
+| ss_hot | 78 ns | cycle 15 |
+| ss_cold | 103 ns | cycle 15 |
+| ff_hot | 63 ns | cycle 15 |
+
+The cycle is the figure wake_up_cycles of the wake bench (whole converter from the EN-low
+operating point, EN rising 3 ns before a rising CLK edge at 100 MS/s, inputs at code
+centres 1.5, 62.5 and 31.5 in turn; schematic, folder bank extracted). At 100 MS/s cycle 15
+comes 140 to 150 ns after EN, by EN's phase. The settling times come from the bias_wake
+bench (`make power-down-blocks`, the static chain with BOOST for 110 ns from 0.3 ns
+after EN, the shortest that the back end gives, every fine signal within 4 mV of its final
+value). At ss_cold a count of 10 (VALID
+on cycle 13) was the least that passed, and the count of 12 keeps two cycles in hand
+(doc/notes/wake-up-count.md).
 
 ## Back end
 
@@ -247,11 +315,12 @@ with a derate of 0.95 early and 1.05 late, and the I/O budget is in flow/constra
 | Figure | Value | Row |
 |---|---|---|
 | routing violations | 0 | flow_violations |
-| worst slack, slow corner (ss, 100 C, 1.60 V) | 0.35 ns (setup) | flow_slack_slow |
-| worst slack, fast corner (ff, -40 C, 1.95 V) | 0.23 ns (hold) | flow_slack_fast |
-| standard cells | 370, 3114 um2 with taps | |
-| cocotb bench against the model (tests/cocotb) | 0 failures in 6 tests, 4375 checks | backend_bench |
-| outputs unknown after reset (Icarus) | 0 of 315 | backend_reset |
+| worst slack, slow corner (ss, 100 C, 1.60 V) | 0.16 ns (setup) | flow_slack_slow |
+| worst slack, fast corner (ff, -40 C, 1.95 V) | 0.28 ns (hold) | flow_slack_fast |
+| recovery and removal slack of the flops reset by the synchronized EN | 6.82 and 1.44 ns slow, 8.72 and 0.49 ns fast | printed by the flow bench |
+| standard cells | 471, 4357 um2 with taps | |
+| cocotb bench against the model (tests/cocotb) | 0 failures in 10 tests, 10562 checks | backend_bench |
+| outputs unknown after reset and with EN low (Icarus) | 0 of 2365 | backend_reset |
 
 ## Scan readout
 
