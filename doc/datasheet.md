@@ -7,7 +7,7 @@ is drawn, and a synthesised back end. It
 draws 11.7 mW from VDD in its analog part at tt, and the back end about 0.6 mW more.
 
 Every figure below comes from `signoff run signoff/fold_adc.toml` (or
-`signoff/folder_bank.toml` where named) in the CI run of commit 6532bff (`.ci/run` on a
+`signoff/folder_bank.toml` where named) in the CI run of commit ee6ec01 (`.ci/run` on a
 clean clone, pinned to two cores), unless another run is named. The folder bank is drawn by layout/folder_bank.py and
 extracted by Magic with capacitance only, and that netlist replaces its schematic in every
 bench. All other blocks are simulated from their schematics with estimated wire loads, so
@@ -106,19 +106,19 @@ the steepest point of the 4.81 MHz sine at tt.
 | ramp code error at 125 MS/s | 0 LSB, no missing code | tt, ss_hot, ss_cold, ff_hot | ramp125 (stretch) |
 | full-scale steps, code centres 0.5 and 63.5 in turn | 0 LSB | tt, ss_hot, ss_cold, ff_hot | step_code_error |
 | 4.81 MHz sine, code against the ideal code of its sampling edge | at most 1 LSB over 32 samples | tt | sine_code_error |
-| power from VDD, ladder excluded | 11.72 mW | tt | power |
-| bandwidth, preamp input to comparator input | 117.8 MHz (ss_hot), 136.1 MHz (ss_cold) | slow corners | bandwidth |
-| bandwidth, preamp input to the fine comparator's latch input | 111.9 MHz (ss_hot), 128.2 MHz (ss_cold) | slow corners | latch_bandwidth |
-| folder bank alone, preamp output to fine output | 244 MHz (ss_hot) to 377 MHz (ff_hot) | every corner | folder_bandwidth (`signoff/folder_bank.toml`) |
-| preamp gain at a crossing inside the averaging network | 3.67 to 3.95 | every corner | preamp_gain_min, preamp_gain_max |
-| preamp tail margin at 1.71 V, -40 C | 37.0 mV at ss | every process | preamp_tail_margin |
-| trimmed full-scale error | -0.38 to +0.37 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
+| power from VDD, ladder excluded | 11.73 mW | tt | power |
+| bandwidth, preamp input to comparator input | 118.0 MHz (ss_hot), 136.2 MHz (ss_cold) | slow corners | bandwidth |
+| bandwidth, preamp input to the fine comparator's latch input | 112.1 MHz (ss_hot), 128.2 MHz (ss_cold) | slow corners | latch_bandwidth |
+| folder bank alone, preamp output to fine output | 245 MHz (ss_hot) to 376 MHz (ff_hot) | every corner | folder_bandwidth (`signoff/folder_bank.toml`) |
+| preamp gain at a crossing inside the averaging network | 3.63 to 3.95 | every corner | preamp_gain_min, preamp_gain_max |
+| preamp tail margin at 1.71 V, -40 C | 37.1 mV at ss | every process | preamp_tail_margin |
+| trimmed full-scale error | -0.41 to +0.34 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
 | trimmed full-scale error, 0.3 LSB offset at both ends | 0.016 LSB | tt | trimmed_full_scale_offset |
-| hold gain error, read at the comparator edge with the converter's comparators on the clock | -0.21 to +0.23 % | every corner | hold_gain_error |
+| hold gain error, read at the comparator edge with the converter's comparators on the clock | -0.22 to +0.23 % | every corner | hold_gain_error |
 | hold gain error at 1.89 V, -40 C | +0.68 % (ss), +0.94 % (ff), over the 0.3 % limit | ss_cold, ff_hot | hold_gain_error_cold_high_supply, in signoff/pending |
 | full-scale step, held error at the comparator edge after one track phase | 0.03 LSB at tt, 0.01 to 0.02 LSB elsewhere | every corner | hold_settling |
-| track time constant | 187 to 247 ps | every corner | hold_time_constant |
-| static transitions with nominal devices, mid trim | 0.049 LSB (tt) to 0.115 LSB (ff_hot), over the 0.1 LSB limit at ss_hot and ff_hot | every corner | nominal_transition_error, in signoff/pending |
+| track time constant | 186 to 248 ps | every corner | hold_time_constant |
+| static transitions with nominal devices, mid trim | 0.048 LSB (tt) to 0.118 LSB (ff_hot), over the 0.1 LSB limit at ss_hot and ff_hot | every corner | nominal_transition_error, in signoff/pending |
 | crossings of P0 and P16, the coarse thresholds at 0 and 64 | within 0.13 LSB | every corner | end_crossing_error |
 
 ### Offset
@@ -128,13 +128,14 @@ mismatch samples at tt, before trim:
 
 | Figure | What it holds | Value | Row |
 |---|---|---|---|
-| crossing_rms_lsb | zero crossings of the 16 fine signals, without comparators, rms over the 63 crossings | 0.110 LSB | offset_sigma (at most 0.3) |
-| transition_rms_lsb | the converter's transitions: each crossing moved by the offset of the fine comparator on its signal, referred to the input through the signal's slope at the crossing, in the same sample | 0.126 LSB | transition_offset (at most 0.3) |
-| comparator_worst_rms_lsb | the 16 fine comparators' offsets referred to the input through the shallowest slope of any crossing | 0.063 LSB | comparator_input_offset (at most 0.1) |
+| crossing_rms_lsb | zero crossings of the 16 fine signals, without comparators, rms over the 63 crossings | 0.117 LSB | offset_sigma (at most 0.3) |
+| transition_rms_lsb | the converter's transitions: each crossing moved by the offset of the fine comparator on its signal, referred to the input through the signal's slope at the crossing, in the same sample | 0.130 LSB | transition_offset (at most 0.3) |
+| comparator_worst_rms_lsb | the 16 fine comparators' offsets referred to the input through the shallowest slope of any crossing | 0.064 LSB | comparator_input_offset (at most 0.1) |
 
 Before the averaging network the same figures were 0.146, 0.157 and 0.067 LSB (CI run of
-commit 0f803d8). The netlist changed, so the fixed seeds draw every sample afresh, and the
-two sets compare as means of 20 samples, not sample by sample.
+commit 0f803d8), and 0.110, 0.126 and 0.063 LSB with the network before the power-down
+switches (CI run of commit 6532bff). The netlist changed each time, so the fixed seeds draw
+every sample afresh, and the sets compare as means of 20 samples, not sample by sample.
 
 The transition offset splits into these shares (tt, rms, LSB referred to the input):
 
@@ -142,21 +143,21 @@ The transition offset splits into these shares (tt, rms, LSB referred to the inp
 |---|---|---|---|
 | fine comparators, through the fine-signal slope | 0.058 | 0.059 | measured, comparator_rms_lsb of the offset bench |
 | folder pairs, tails and loads, and the ring | 0.085 | 0.085 | estimated from the kit's matching coefficients (the offset budget scaled to the measured crossings); the network does not reach them |
-| preamp pairs and loads | 0.11 | 0.07 | before: estimated as the folders' share; with averaging: the measured crossings less the folders' estimated share |
-| all crossings | 0.146 | 0.110 | measured, crossing_rms_lsb |
-| transitions | 0.157 | 0.126 | measured, transition_rms_lsb |
+| preamp pairs and loads | 0.11 | 0.08 | before: estimated as the folders' share; with averaging: the measured crossings less the folders' estimated share |
+| all crossings | 0.146 | 0.117 | measured, crossing_rms_lsb |
+| transitions | 0.157 | 0.130 | measured, transition_rms_lsb |
 
-The network takes the preamp share to about 0.64 of its value, near the 0.55 to 0.60
+The network takes the preamp share to about 0.7 of its value, near the 0.55 to 0.60
 that a resistive model of the 21 outputs gives for R_A = R_L with the neighbours' slopes. The folder bank's
 share is now the largest. The offset bench's nominal runs at every corner also give the
 static errors of the chain (rows nominal_transition_error and end_crossing_error):
 
 | Corner | Largest transition error (nominal_transition_error, at most 0.1 LSB) | P0 and P16 crossings (end_crossing_error, within 0.25 LSB) |
 |---|---|---|
-| tt | 0.049 LSB | -0.038 and +0.039 LSB |
-| ss_hot | 0.110 LSB | -0.128 and +0.130 LSB |
-| ss_cold | 0.089 LSB | -0.079 and +0.082 LSB |
-| ff_hot | 0.115 LSB | +0.020 and -0.019 LSB |
+| tt | 0.048 LSB | -0.037 and +0.039 LSB |
+| ss_hot | 0.108 LSB | -0.126 and +0.128 LSB |
+| ss_cold | 0.088 LSB | -0.079 and +0.081 LSB |
+| ff_hot | 0.118 LSB | +0.024 and -0.022 LSB |
 
 The largest transition error misses its 0.1 LSB bound at ss_hot and ff_hot, where the chain
 without the network already read 0.095 and 0.109 LSB: the trim DAC's mid code does not follow
@@ -174,7 +175,7 @@ of 5 sigma of each cell (plus or minus 17 mV for the fine cell, 66 mV for the co
 ![Fine signals at tt](plots/fine_signals_tt.png)
 
 The plots are written by `make plots` (tools/plots.py) from the waveform tables of the
-CI run of commit 6532bff: the ramp and sine at tt, and sample 1 of the offset bench's
+CI run of commit ee6ec01: the ramp and sine at tt, and sample 1 of the offset bench's
 mismatch run (schematic, folder bank extracted).
 
 ## Model
@@ -194,24 +195,24 @@ netlist: the track_hold deck, which also gives the switch timing, the bandwidth 
 .noise run of the preamps and folder bank in the same deck, and the offset bench's static
 chain ramp with mismatch on and the fixed seed 11 in a header of its own. The gated SNDR
 therefore carries one mismatch draw of the transitions (crossings and fine comparator
-offsets, 0.084 LSB rms at tt with the averaging network). No file passes between benches. The model's sine runs with a
+offsets, 0.128 LSB rms at tt). No file passes between benches. The model's sine runs with a
 1 ns step, and the long records below with 0.5 ns (0.01 dB apart on the same parameters).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | Row |
 |---|---|---|---|---|---|
-| SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 37.01 dB | 36.69 dB | 36.94 dB | 37.05 dB | model_sndr (at least 34 dB at the slow corners), model_sndr_stretch (at least 36 dB) |
-| ENOB, the same | 5.85 | 5.80 | 5.84 | 5.86 | |
-| transitions of the draw, rms | 0.084 LSB | 0.080 LSB | 0.082 LSB | 0.104 LSB | |
-| chain noise, input referred, an estimate from .noise | 0.014 LSB | 0.013 LSB | 0.012 LSB | 0.017 LSB | |
+| SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 36.73 dB | 36.54 dB | 36.58 dB | 36.82 dB | model_sndr (at least 34 dB at the slow corners), model_sndr_stretch (at least 36 dB) |
+| ENOB, the same | 5.81 | 5.78 | 5.78 | 5.82 | |
+| transitions of the draw, rms | 0.128 LSB | 0.136 LSB | 0.141 LSB | 0.128 LSB | |
+| chain noise, input referred, an estimate from .noise | 0.014 LSB | 0.013 LSB | 0.012 LSB | 0.018 LSB | |
 | chain bandwidth to the latch input, the model's lag | 142 MHz | 112 MHz | 128 MHz | 162 MHz | |
 
 kT/C of the two 0.75 pF hold capacitors adds 0.007 LSB rms at 27 C. An ideal 6-bit
-quantiser gives 37.3 dB at -0.5 dBFS. The averaging network redrew every fixed-seed sample,
-because the draw follows the order of the netlist, and the draw of seed 11 now has
-transitions of 0.084 LSB rms at tt, below the 20-sample mean of 0.126 LSB (before the
-network the draw had 0.19 LSB against a mean of 0.157 LSB and gave 35.2 to 35.4 dB). With
-transitions at the 20-sample mean the model's SNDR would be about 36.4 dB at tt, an estimate
-from the sum of the error terms, not a run.
+quantiser gives 37.3 dB at -0.5 dBFS. Every change of the netlist redraws the fixed-seed
+samples, because the draw follows the order of the netlist. With the power-down switches
+the draw of seed 11 has transitions of 0.128 LSB rms at tt, near the 20-sample mean of
+0.130 LSB. Before them it had 0.084 LSB and gave 36.69 to 37.05 dB (CI run of commit
+6532bff), and before the averaging network 0.19 LSB against a mean of 0.157 LSB, which gave
+35.2 to 35.4 dB.
 
 The ramp bench runs the model on its own 64-step ramp at tt, with parameters from its
 own block runs, and prints model_difference_lsb, the largest difference between the
@@ -239,8 +240,8 @@ DNL 0.20 LSB (tt, 1/64 LSB ramp).
 
 | Part | Figure | Run |
 |---|---|---|
-| analog, from VDD with the ladder current excluded | 11.72 mW at tt | sine bench, row power (schematic, folder bank extracted); the extrapolating dummies' step pairs and common-mode sources add about 0.6 mA |
-| back end | 0.62 mW, the larger of its two corners | flow bench, report_power with the flow's default activity, an estimate |
+| analog, from VDD with the ladder current excluded | 11.73 mW at tt | sine bench, row power (schematic, folder bank extracted); the extrapolating dummies' step pairs and common-mode sources add about 0.6 mA |
+| back end | 0.61 mW, the larger of its two corners | flow bench, report_power with the flow's default activity, an estimate |
 
 ## Power-down
 
@@ -256,20 +257,20 @@ not switched: the integrator turns them off.
 |---|---|---|---|
 | VDD current, EN low, CLK stopped | 0.057 uA | 10.5 uA | power_down bench, row power_down_current (tt), schematic |
 | VDD current, EN low, CLK running | 0.044 uA | 10.5 uA | the same runs (off_current_clock_ua) |
-| back end, EN low, CLK running | 125 uW | | flow bench (power_en_low_uw, the larger of its two corners), an estimate from switching activities; the clock tree ahead of the root gate and the synchronizer keep running |
+| back end, EN low, CLK running | 124 uW | | flow bench (power_en_low_uw, the larger of its two corners), an estimate from switching activities; the clock tree ahead of the root gate and the synchronizer keep running |
 
-At ff_hot the current is leakage, mostly of the 16 comparators' logic and reference
-switches (about 0.55 uA each) and of the clock generator's drivers
-(doc/notes/comparator-reference-switch.md); the specification holds the figure at tt.
+At ff_hot the current is leakage: about 0.47 uA in each of the 16 fine comparators, 0.98 uA
+in the clock generator and 0.98 uA in the static chain with the bias (comparator_off and
+bias_wake benches of `make power-down-blocks`, run on their own decks), which add up to
+about 9.6 of the 10.5 uA. The specification holds the figure at tt.
 
 ### Sequence
 
 1. Power-down: EN low, then CLK may stop, then IBIAS and the references may go.
-2. Power-up: VDD, VREFT, VREFB and IBIAS up and settled, CLK running, then EN high.
-   With EN low the IBIAS node carries the input diode and the gates of the boost's
-   IBIAS copies, about 2 pF, which 20 uA charges in about 0.1 us (an estimate, not a
-   run), so IBIAS should be on 1 us before EN rises. The benches start with IBIAS
-   settled.
+2. Power-up: VDD, VREFT and VREFB up, IBIAS on at least 200 ns before EN rises, CLK
+   running, then EN high. With IBIAS stepped on 200 ns or 1 us before EN the bias lines
+   and fine signals settle as with IBIAS on from the start (a variant of the bias_wake
+   deck at ss_cold, doc/notes/ibias-before-en.md); shorter leads were not run.
 3. VALID rises with the first code that is within 1 LSB, and stays high until EN falls.
 
 ### Wake-up
@@ -315,10 +316,10 @@ with a derate of 0.95 early and 1.05 late, and the I/O budget is in flow/constra
 | Figure | Value | Row |
 |---|---|---|
 | routing violations | 0 | flow_violations |
-| worst slack, slow corner (ss, 100 C, 1.60 V) | 0.16 ns (setup) | flow_slack_slow |
+| worst slack, slow corner (ss, 100 C, 1.60 V) | 0.24 ns (setup) | flow_slack_slow |
 | worst slack, fast corner (ff, -40 C, 1.95 V) | 0.28 ns (hold) | flow_slack_fast |
-| recovery and removal slack of the flops reset by the synchronized EN | 6.82 and 1.44 ns slow, 8.72 and 0.49 ns fast | printed by the flow bench |
-| standard cells | 471, 4357 um2 with taps | |
+| recovery and removal slack of the flops reset by the synchronized EN | 6.79 and 1.40 ns slow, 8.69 and 0.47 ns fast | printed by the flow bench |
+| standard cells | 475, 4347 um2 with taps | |
 | cocotb bench against the model (tests/cocotb) | 0 failures in 10 tests, 10562 checks | backend_bench |
 | outputs unknown after reset and with EN low (Icarus) | 0 of 2365 | backend_reset |
 
@@ -377,7 +378,7 @@ states are read through the scan mode, one strobe and 22 shift clocks a conversi
 comparator on s1 is scan bit 1 (FINE1) and the one on s15 scan bit 15 (FINE15). The scan
 bench shows the scan bits equal to the latches at both trim points; the trim bench reads
 the latches directly. The
-search took code 20 at tt, 17 at ss_hot and 23 at ff_hot in the run above. With the same
+search took code 19 at tt, 16 at ss_hot and 21 at ff_hot in the run above. With the same
 offset at both ends the two searches balance, and the full-scale error stays at 0.06 LSB
 for an offset of 0.3 LSB (trim_offset bench, tt).
 
@@ -406,3 +407,8 @@ to 0.01 LSB, so the two ends of a symmetric chain can differ by that much.
   network included, and the floorplan of the whole IP are schematics with estimated wire
   loads, and the back end's layout is the flow's.
 - No Monte Carlo of the trim DAC was run.
+- The bias's start-up boost is large, about 10,300 um2 of PMOS gate, 5,700 um2 of NMOS
+  gate and 2,900 um2 of res_high_po (widths times lengths in spice/bias.spice), and is not
+  drawn. Its copies' mismatch enters only while BOOST is high and was not simulated.
+- The wake-up was run with EN at one phase of CLK on the whole converter; the back end's
+  benches cover EN at several phases.

@@ -18,24 +18,24 @@ The comparator inputs cannot change before mid-period. Their maximum leaves 2 ns
 
 ## Results
 
-From `python3 flow/run_flow.py` on the back end with EN, the root clock gate (sky130_fd_sc_hd__dlclkp_1) and the wake-up counter (WAKE_CYCLES 12, BOOST_CYCLES 9), before the CI run that the datasheet names.
+From the flow bench of the CI run of commit ee6ec01, on the back end with EN, the root clock gate (sky130_fd_sc_hd__dlclkp_1) and the wake-up counter (WAKE_CYCLES 12, BOOST_CYCLES 10).
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| setup_slow_ns, hold_slow_ns | 0.163, 0.216 |
-| setup_fast_ns, hold_fast_ns | 2.932, 0.281 |
-| recovery_slack_slow_ns, removal_slack_slow_ns | 6.819, 1.441 |
-| recovery_slack_fast_ns, removal_slack_fast_ns | 8.720, 0.489 |
-| slack_slow_ns, slack_fast_ns | 0.163, 0.281 |
-| area_um2 (standard cells, taps included) | 4357 |
-| cells (tap cells included, fill excluded) | 471 |
-| die_area_um2 | 10642 |
-| power_mw | 0.629 |
-| power_en_low_uw | 125.4 |
-| wall time, CPU time | 268 s, 494 s |
+| setup_slow_ns, hold_slow_ns | 0.235, 0.245 |
+| setup_fast_ns, hold_fast_ns | 2.938, 0.282 |
+| recovery_slack_slow_ns, removal_slack_slow_ns | 6.792, 1.397 |
+| recovery_slack_fast_ns, removal_slack_fast_ns | 8.694, 0.473 |
+| slack_slow_ns, slack_fast_ns | 0.235, 0.282 |
+| area_um2 (standard cells, taps included) | 4347 |
+| cells (tap cells included, fill excluded) | 475 |
+| die_area_um2 | 10490 |
+| power_mw | 0.613 |
+| power_en_low_uw | 124.2 |
+| wall time, CPU time | 265 s, 338 s (two cores) |
 
-Recovery and removal are the checks of the flops that the synchronized EN resets asynchronously, timed on the gated clock. The gated clock reaches the flops about 1.4 ns after CLK, so the microcontroller's inputs with their 0.5 ns minimum delay need hold buffers: with 0.1 ns of hold margin in the flow the derated hold slack was 0.053 ns slow and 0.034 ns fast, and with 0.3 ns it is 0.216 and 0.281 ns. The setup slack at the slow corner fell from 0.351 to 0.163 ns with the clock gate's latency.
+Recovery and removal are the checks of the flops that the synchronized EN resets asynchronously, timed on the gated clock. The gated clock reaches the flops about 1.4 ns after CLK, so the microcontroller's inputs with their 0.5 ns minimum delay need hold buffers: with 0.1 ns of hold margin in the flow the derated hold slack was 0.053 ns slow and 0.034 ns fast (BOOST_CYCLES 9, run by hand), and with 0.3 ns it is 0.245 and 0.282 ns. The setup slack at the slow corner fell from 0.351 to 0.235 ns with the clock gate's latency.
 
 The EN-low power comes from report_power with the EN-low state set as switching activities (inputs quiet, every flop output and the clock gate's output held), because set_case_analysis on en crashed OpenSTA's power report. What remains is the clock tree ahead of the gate and the two synchronizer flops. Power is the larger of the two corners in the flow's report_power with the flow's default switching activity, so both figures are estimates.
 

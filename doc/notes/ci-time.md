@@ -11,6 +11,7 @@ CI runs `make test`: the back end's unit bench, the measurement scripts' tests a
 | CI of 71b73c3, 8 cores | the machine that ran it | 336 | 51 |
 | .ci/run on a clean clone of 0f803d8, empty HOME, pinned to two cores | this machine | 179.8 | 91.7 |
 | .ci/run on a clean clone of 6532bff (averaging network), empty HOME, pinned to two cores | a machine of the same speed (ramp at tt 466.5 s) | 166.8 | 85.4 |
+| .ci/run on a clean clone of ee6ec01 (power-down), empty HOME, pinned to two cores | the same machine as 6532bff (ramp at tt 708.7 s) | 234.1 | 119.1 |
 
 Machines differ by about two in speed, and a loaded machine spends more CPU seconds on the same run than a quiet one. The yardstick is the CPU seconds of the ramp bench at tt (the ramp with the model on the same ramp): 412.9 s pinned to one core of this machine while it was otherwise quiet (`signoff sim signoff/fold_adc.toml ramp --corner tt --samples 0 -j 1`, commit c6a7ae5), and 490.3 s in the two-core run above. The same bench took 739 s before the changes below and 569 s after them with six other simulations running beside it.
 
@@ -84,3 +85,15 @@ The clean-clone run of commit 6532bff took 85.4 minutes and 166.8 CPU-minutes pi
 | fault comparator_input_narrow (model at both slow corners) | 2 | 5.9 |
 
 The array itself (10 MOSFETs more in each of the four dummies, 42 resistors and 42 capacitors) did not lengthen the whole-converter runs measurably: the ramp at tt took 466.5 s against 490.3 s, within what the two machines differ. The spec group took 75 minutes of wall time and the faults 9 minutes. The levers listed under "Not taken" stand as they were.
+
+## With the power-down mode
+
+The clean-clone run of commit ee6ec01 took 119.1 minutes and 234.1 CPU-minutes pinned to two cores, with the ramp at tt at 708.7 CPU-seconds. The bound of 60 minutes is missed by twice its margin, and the run came within a minute of the 120 minutes after which a two-core machine's CI is void. A two-core landing machine of this speed would therefore not land it; the machine that lands this project has more cores and took 31 minutes for the last landing. The change added:
+
+| Added | Runs | CPU-minutes in that run |
+|---|---|---|
+| wake bench, 20 cycles of the whole converter from the EN-low operating point | 4 | 8.4 |
+| power_down bench, 11 cycles with the converter off | 2 | 0.5 |
+| fault comparator_switch_polarity (power_down at tt) | 1 | 0.3 |
+
+The larger part is the netlist. The bias's switches, boost copies, their gate drive and charge-injection dummies, the comparators' reference switches and the clock gate add about 180 MOSFET instances to the converter, about 16 %, and every whole-converter and static-chain run grew with them: the step bench at tt took 161.9 CPU-seconds on commit ee6ec01 against 132.3 s on commit ef40166, with 11,426 against 11,365 Newton iterations, both pinned to one core of this machine at the same time beside other runs. The ramp's 708.7 s also carries the model's block runs. The levers under "Not taken" stand, and the boost's copies could be folded into fewer instances (most are already single instances with m), which was not tried.
