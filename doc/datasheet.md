@@ -188,7 +188,9 @@ and offset, each taken from the averaged output inside the network, so the gain 
 gain at a crossing inside it (the four dummies carry no crossing); four folders
 and the ring, with each fine-signal crossing moved onto the crossing that the transistors
 give; the chain as one first-order lag on its bandwidth to the latch input; and the
-comparators with their offsets. model/fold_adc_model.sv adds the back end's own RTL.
+comparators with their offsets. model/fold_adc_model.sv adds the back end's own RTL, built
+with a wake-up count of 1 because the equations start settled, so the model does not carry
+the wake-up from EN.
 
 The model bench (benches/model.py) simulates the blocks at the corner through the run's
 netlist: the track_hold deck, which also gives the switch timing, the bandwidth deck with a
