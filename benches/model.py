@@ -5,12 +5,13 @@ import resource
 import subprocess
 import sys
 
+import bandwidth
 import codes
 import crossings
 import linearity
 import spectrum
 from codes import LSB, MeasurementError, print_figures
-from spice_session import SpiceError, run_batch, signoff_environment
+from spice_session import SpiceError, run_batch, signoff_environment, start
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
@@ -29,14 +30,9 @@ PERIOD_NS = 10.0
 STEP_NS = 0.5             # model integration step for long records
 GATED_STEP_NS = 1.0       # gated sine, within 0.01 dB of a 0.5 ns step
 
-# The .noise run shares the bandwidth deck's circuit and follows its .ac in one session.
-# KLU breaks .noise, so the sparse solver is named.
-CHAIN_NOISE = """noise v(s0p, s0n) vd dec 20 1k 20g
-let noise_gain = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]
-let output_noise_v = noise2.onoise_total
-echo "output_noise_v = $&output_noise_v"
-echo "noise_gain = $&noise_gain"
-"""
+# The chain's noise is read at the bandwidth bench's stated input, x = 32 (preamp 8 onto s0),
+# in the session of its sweep. KLU breaks .noise, so the sparse solver is named.
+CHAIN_NOISE = "noise v(s0p, s0n) vd dec 20 1k 20g"
 
 
 # BLOCK DECKS
@@ -180,13 +176,24 @@ def write_parameters(path, lines):
     return path
 
 
-def chain_body():
-    """The bandwidth deck with the chain's .noise run added after its .ac."""
-    body = deck_body("bandwidth.sp")
-    if "\n.control\n" not in body or "\n.endc\n" not in body:
-        raise MeasurementError("bandwidth.sp has no .control block")
-    body = body.replace("\n.control\n", "\n.options klu=0\n.control\n", 1)
-    return body.replace("\n.endc\n", "\n" + CHAIN_NOISE + ".endc\n", 1)
+def chain_runs(folder, header, netlist):
+    """(lowest latch bandwidth over the 63 transitions in MHz, the chain's input-referred
+    noise in LSB at x = 32), from the bandwidth bench's sweep and one .noise run after it."""
+    os.makedirs(folder, exist_ok=True)
+    try:
+        session = start(folder, bandwidth.deck(header, netlist, ".options klu=0\n"))
+        found = bandwidth.sweep(session)
+        bandwidth.write_table(os.path.join(folder, "transitions.txt"), found)
+        session.command(CHAIN_NOISE)
+        session.command("let noise_gain = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]")
+        session.command("let output_noise_v = noise2.onoise_total")
+        noise_gain = session.vector("noise_gain")[0]
+        output_noise_v = session.vector("output_noise_v")[0]
+    except SpiceError as error:
+        raise MeasurementError(f"{error}; see {folder}/run.log") from error
+    if not (math.isfinite(noise_gain) and noise_gain > 0 and math.isfinite(output_noise_v)):
+        raise MeasurementError(f"{folder}: noise gain {noise_gain}, output noise {output_noise_v} V")
+    return bandwidth.figures(found)["latch_f3db_mhz"], output_noise_v / noise_gain / LSB
 
 
 def block_runs(folder, header, netlist):
@@ -195,10 +202,8 @@ def block_runs(folder, header, netlist):
     blocks = run_deck(os.path.join(folder, "track_hold"), "fold_adc track-and-hold for the model",
                       header, netlist, deck_body("track_hold.sp"),
                       ["gain_error_pct", "tau_ps", "t_open_ps", "t_close_ps"])
-    chain = run_deck(os.path.join(folder, "chain"), "fold_adc chain bandwidth and noise for the model",
-                     header, netlist, chain_body(), ["latch_f3db_mhz", "output_noise_v", "noise_gain"])
-    blocks["latch_f3db_mhz"] = chain["latch_f3db_mhz"]
-    blocks["chain_noise_lsb"] = chain["output_noise_v"] / chain["noise_gain"] / LSB
+    blocks["latch_f3db_mhz"], blocks["chain_noise_lsb"] = chain_runs(os.path.join(folder, "chain"),
+                                                                     header, netlist)
     return blocks
 
 
@@ -318,8 +323,10 @@ def main(argv):
     figures["chain_noise_lsb"] = blocks["chain_noise_lsb"]
     figures["chain_f3db_mhz"] = blocks["latch_f3db_mhz"]
     figures["hold_tau_ps"] = blocks["tau_ps"]
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_seconds"] = round(usage.ru_utime + usage.ru_stime, 1)
+    # The chain's sweep runs ngspice inside this process, the other runs in children.
+    figures["cpu_seconds"] = round(sum(usage.ru_utime + usage.ru_stime for usage in
+                                       (resource.getrusage(resource.RUSAGE_SELF),
+                                        resource.getrusage(resource.RUSAGE_CHILDREN))), 1)
     print_figures(figures)
     return 0
 

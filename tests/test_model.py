@@ -5,6 +5,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import bandwidth  # noqa: E402
 import model  # noqa: E402
 from codes import LSB, MeasurementError  # noqa: E402
 
@@ -134,14 +135,10 @@ def test_deck_leaves_cells_to_the_netlist():
     assert not body.startswith("fold_adc")
 
 
-def test_chain_deck_runs_noise_after_the_ac():
-    body = model.chain_body()
-    assert body.index(".options klu=0") < body.index(".control")
-    assert body.index("\nrun\n") < body.index("noise v(s0p, s0n) vd") < body.index(".endc")
-    assert "latch_f3db_mhz" in body and "output_noise_v" in body
-
-
-def test_chain_deck_without_control_fails(monkeypatch):
-    monkeypatch.setattr(model, "deck_body", lambda name: ".ac dec 40 1meg 10g\n.end\n")
-    with pytest.raises(MeasurementError):
-        model.chain_body()
+def test_noise_input_is_the_stated_transition():
+    # The sweep leaves the input at STATED_X, and the circuit file states vd there.
+    assert bandwidth.STATED_X == 32 and bandwidth.input_volts(bandwidth.STATED_X) == 0.0
+    with open(os.path.join(model.BENCHES, "bandwidth.inc")) as handle:
+        assert "\nvd d 0 dc 0 ac 1\n" in handle.read()
+    assert model.CHAIN_NOISE.startswith("noise v(s0p, s0n) vd ")
+    assert bandwidth.crossing_signal(bandwidth.STATED_X) == 0

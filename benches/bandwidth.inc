@@ -1,9 +1,11 @@
-fold_adc preamp input to comparator input bandwidth
+* Circuit of the chain bandwidth bench, benches/bandwidth.py, which sets the input on each
+* transition and runs .ac there; the model bench adds its .noise run at the stated input.
 .include chain.inc
 .include direct_input.inc
 
-* INPUT AT x = 32
-* Preamp 8 crosses here and F0 carries it to s0, whose comparator is the load.
+* INPUT, STATED AT x = 32
+* Preamp 8 crosses at x = 32 and F0 carries it to s0. The bench moves vd to each
+* transition in turn.
 vcm cm 0 0.9
 vd d 0 dc 0 ac 1
 einp vinp_src cm d 0 0.5
@@ -35,23 +37,3 @@ xcoarse3 vdd 0 p10p p10n clkcmp coarse3 coarse3_n coarse_comparator
 xcoarse4 vdd 0 p14p p14n clkcmp coarse4 coarse4_n coarse_comparator
 xcoarse5 vdd 0 p16p p16n clkcmp coarse5 coarse5_n coarse_comparator
 
-.ac dec 40 1meg 10g
-.control
-run
-let gain = abs(v(s0p) - v(s0n))
-meas ac gain_low find gain at=1meg
-let corner = gain_low / sqrt(2)
-meas ac f3db when gain=corner fall=1
-let f3db_mhz = f3db / 1e6
-let gain_dc = gain_low
-
-* AT THE LATCH
-* The comparator's own gain stage adds a pole before the strong-arm decides.
-let latch = abs(v(xfine0.amp_p) - v(xfine0.amp_n))
-meas ac latch_low find latch at=1meg
-let latch_corner = latch_low / sqrt(2)
-meas ac latch_f3db when latch=latch_corner fall=1
-let latch_f3db_mhz = latch_f3db / 1e6
-print f3db_mhz gain_dc latch_f3db_mhz
-.endc
-.end
