@@ -447,3 +447,22 @@ each is covered by a run of the built mode.
        three levels, 20 cycles; the off current from the EN-low operating point over 10
        cycles at two corners.
      - CI time in doc/notes/ci-time.md
+
+Review of the chain bandwidth
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 6 30 18
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - B1
+     - At ss_hot the chain read 95.9 MHz at x = 14: reference gates couple the pairs'
+       common sources into the ladder taps, 1.6 to 2.5 kOhm.
+     - B
+     - 1 pF MIM from TAP1 to TAP15 to VSS.
+     - ``bandwidth``, 63 transitions

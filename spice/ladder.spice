@@ -59,6 +59,30 @@ xinvert_n3 off3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xinvert_p4 off4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvert_n4 off4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* TAP CAPACITORS
+* The common source of each preamp pair follows the input, and the reference device's gate
+* couples it into its tap, which sits up to 2.5 kOhm from the pins. A preamp on taps k and
+* 16 - k disturbs two taps with nothing to cancel it (at TAP8 the two pairs cancel), so the
+* reference follows the input at high frequency and takes gain off the pair. 1 pF from
+* each inner tap to VSS holds the chain above 100 MHz at every transition at ss_hot
+* (0.5 pF left 100.7 MHz at the latch input, 1.5 pF gains 1.5 % more). TAP0 and TAP16 sit
+* 78 Ohm from the pins and need none.
+xcap_tap1 TAP1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4   $ 1.0 pF
+xcap_tap2 TAP2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap3 TAP3 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap4 TAP4 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap5 TAP5 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap6 TAP6 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap7 TAP7 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap8 TAP8 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap9 TAP9 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap10 TAP10 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap11 TAP11 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap12 TAP12 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap13 TAP13 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap14 TAP14 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcap_tap15 TAP15 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
 * WIRING
 cw_tap0 TAP0 VSS 15f   $ 150 um to the preamp row
 cw_tap1 TAP1 VSS 15f

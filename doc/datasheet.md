@@ -30,7 +30,7 @@ after the sampling edge.
 | Block | Design |
 |---|---|
 | track_hold | lvt transmission gates (NMOS 60/0.35, PMOS 90/0.35) with dummies of 0.612 (NMOS) and 0.541 (PMOS) of the gate in antiphase, 0.75 pF MIM hold capacitors |
-| ladder | 16 res_high_po segments of 625 Ohm, 78 Ohm end resistors, 5-bit current DAC of 3.125 uA units at both ends, which carries the 50 uA ladder current from VDD at code 16 |
+| ladder | 16 res_high_po segments of 625 Ohm, 78 Ohm end resistors, 5-bit current DAC of 3.125 uA units at both ends, which carries the 50 uA ladder current from VDD at code 16; a 1 pF MIM capacitor from each of TAP1 to TAP15 to VSS, which holds the taps still while the preamps' common sources follow the input |
 | bias | mirrors of IBIAS, and a dVGS/R cell (K = 16, res_high_po source resistor of the preamp load's width) for the preamp tails; EN switches that put every line on its off rail, and a start-up boost of K = 4 to 80 copies of each feed and diode, tapped onto the lines while BOOST is high |
 | static_chain | bias, ladder, the preamp array and the folder bank, one subcircuit used by the top and the block benches |
 | preamp_array | 17 preamps and two extrapolating dummies at each end, res_high_po averaging resistors R_A = R_L between neighbouring outputs, and an end termination of two sized resistors and a shunt across the outer dummy |
@@ -193,12 +193,14 @@ with a wake-up count of 1 because the equations start settled, so the model does
 the wake-up from EN.
 
 The model bench (benches/model.py) simulates the blocks at the corner through the run's
-netlist: the track_hold deck, which also gives the switch timing, the bandwidth deck with a
-.noise run of the preamps and folder bank in the same deck, and the offset bench's static
-chain ramp with mismatch on and the fixed seed 11 in a header of its own. The gated SNDR
-therefore carries one mismatch draw of the transitions (crossings and fine comparator
-offsets, 0.128 LSB rms at tt). No file passes between benches. The model's sine runs with a
-1 ns step, and the long records below with 0.5 ns (0.01 dB apart on the same parameters).
+netlist: the track_hold deck, which also gives the switch timing, the bandwidth bench's
+sweep over the 63 transitions, whose lowest bandwidth to the latch input is the lag, with
+a .noise run of the preamps and folder bank at x = 32 in the same session, and the offset
+bench's static chain ramp with mismatch on and the fixed seed 11 in a header of its own.
+The gated SNDR therefore carries one mismatch draw of the transitions (crossings and fine
+comparator offsets, 0.128 LSB rms at tt). No file passes between benches. The model's sine
+runs with a 1 ns step, and the long records below with 0.5 ns (0.01 dB apart on the same
+parameters).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | Row |
 |---|---|---|---|---|---|
