@@ -80,7 +80,8 @@ results:
 RUN := build/signoff/fold_adc/spec
 plots:
 	$(PYTHON) tools/plots.py $(RUN)/ramp/tt/codes.txt $(RUN)/sine/tt/codes.txt \
-	  $(RUN)/offset/tt_sample_1/fine_signals.txt doc/plots
+	  $(RUN)/offset/tt_sample_1/fine_signals.txt $(RUN)/bandwidth/ss_hot/transitions.txt \
+	  $(RUN)/bandwidth/ss_cold/transitions.txt doc/plots
 
 # CROSSED CORNERS
 # Each block's shortest bench once at the corners of benches/crossed/corners.toml, outside CI.

@@ -17,8 +17,11 @@ from spice_session import SpiceError, signoff_environment, start
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TRANSITIONS = range(1, 64)
+# The chain is mirror-symmetric about x = 32, which the full sweep shows in
+# mirror_difference_pct; a run that needs only the lowest figure may take the lower half.
+LOWER_HALF = range(1, 33)
 SIGNALS = 16              # fine signals; s(k) crosses at every x with x mod 16 = k
-AC = "ac dec 40 1meg 10g"
+AC = "ac dec 40 1meg 1g"   # the chain falls 3 dB between 90 and 180 MHz; no fall by 1 GHz fails
 STATED_X = 32             # the input the circuit is written at, and the .noise input of the model
 
 

@@ -177,12 +177,13 @@ def write_parameters(path, lines):
 
 
 def chain_runs(folder, header, netlist):
-    """(lowest latch bandwidth over the 63 transitions in MHz, the chain's input-referred
-    noise in LSB at x = 32), from the bandwidth bench's sweep and one .noise run after it."""
+    """(lowest latch bandwidth over transitions 1 to 32 in MHz, the chain's input-referred
+    noise in LSB at x = 32), from the bandwidth bench's sweep and one .noise run after it.
+    The bandwidth bench sweeps all 63 and prints how far the halves differ."""
     os.makedirs(folder, exist_ok=True)
     try:
         session = start(folder, bandwidth.deck(header, netlist, ".options klu=0\n"))
-        found = bandwidth.sweep(session)
+        found = bandwidth.sweep(session, bandwidth.LOWER_HALF)
         bandwidth.write_table(os.path.join(folder, "transitions.txt"), found)
         session.command(CHAIN_NOISE)
         session.command("let noise_gain = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]")

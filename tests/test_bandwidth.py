@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import bandwidth  # noqa: E402
 from codes import MeasurementError  # noqa: E402
 
-# The bench's own grid: 40 points a decade from 1 MHz to 10 GHz.
-GRID = [1e6 * 10 ** (k / 40) for k in range(161)]
+# The bench's own grid: 40 points a decade from 1 MHz to 1 GHz.
+GRID = [1e6 * 10 ** (k / 40) for k in range(121)]
 
 
 def one_pole(corner, gain=3.4):
@@ -101,3 +101,9 @@ def test_figures_take_each_kind_at_its_own_transition():
 def test_figures_without_mirrors_print_no_mirror_difference():
     result = bandwidth.figures({14: (95.9e6, 92.4e6), 15: (96.4e6, 92.9e6)})
     assert "mirror_difference_pct" not in result
+
+
+def test_lower_half_reaches_mid_scale_and_mirrors_the_upper():
+    assert list(bandwidth.LOWER_HALF) == list(range(1, 33))
+    upper = [64 - x for x in bandwidth.LOWER_HALF if x < 32]
+    assert sorted(upper) == list(range(33, 64))

@@ -44,10 +44,35 @@ def fine_signals(table_path, output):
     plt.close()
 
 
+def bandwidth(tables, output):
+    """-3 dB frequency at each transition, from the bandwidth bench's transitions.txt of
+    each slow corner."""
+    plt.figure(**STYLE)
+    for (corner, path), colour in zip(tables, ("C3", "C0")):
+        table = codes.read_table(path)
+        xs = codes.column(table, "x")
+        plt.plot(xs, codes.column(table, "f3db_mhz"), "-", color=colour, lw=1,
+                 label=f"{corner}, to the comparator input")
+        plt.plot(xs, codes.column(table, "latch_f3db_mhz"), "--", color=colour, lw=1,
+                 label=f"{corner}, to the latch input")
+    plt.axhline(100, color="k", lw=0.8)
+    plt.xlim(0, 64)
+    plt.ylim(bottom=85)
+    plt.xlabel("transition x (LSB)")
+    plt.ylabel("-3 dB (MHz)")
+    plt.title("Chain bandwidth at each transition, schematic, folder bank extracted", fontsize=9)
+    plt.legend(fontsize=7, ncol=2, loc="lower center")
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(output)
+    plt.close()
+
+
 def main(argv):
-    if len(argv) != 4:
-        raise SystemExit("usage: plots.py RAMP_TABLE SINE_TABLE FINE_SIGNAL_TABLE OUTPUT_FOLDER")
-    ramp, sine, signals, folder = argv
+    if len(argv) != 6:
+        raise SystemExit("usage: plots.py RAMP_TABLE SINE_TABLE FINE_SIGNAL_TABLE "
+                         "BANDWIDTH_SS_HOT BANDWIDTH_SS_COLD OUTPUT_FOLDER")
+    ramp, sine, signals, hot, cold, folder = argv
     os.makedirs(folder, exist_ok=True)
     try:
         transfer(ramp, "64-step ramp at code centres, 100 MS/s, tt (folder bank extracted)",
@@ -55,6 +80,7 @@ def main(argv):
         transfer(sine, "4.81 MHz sine at -0.5 dBFS, 100 MS/s, tt (folder bank extracted)",
                  os.path.join(folder, "sine_tt.png"))
         fine_signals(signals, os.path.join(folder, "fine_signals_tt.png"))
+        bandwidth([("ss_hot", hot), ("ss_cold", cold)], os.path.join(folder, "bandwidth.png"))
     except codes.MeasurementError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

@@ -194,7 +194,7 @@ the wake-up from EN.
 
 The model bench (benches/model.py) simulates the blocks at the corner through the run's
 netlist: the track_hold deck, which also gives the switch timing, the bandwidth bench's
-sweep over the 63 transitions, whose lowest bandwidth to the latch input is the lag, with
+sweep over transitions 1 to 32, whose lowest bandwidth to the latch input is the lag, with
 a .noise run of the preamps and folder bank at x = 32 in the same session, and the offset
 bench's static chain ramp with mismatch on and the fixed seed 11 in a header of its own.
 The gated SNDR therefore carries one mismatch draw of the transitions (crossings and fine

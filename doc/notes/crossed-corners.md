@@ -59,3 +59,20 @@ What failed:
 - The preamp gain at D (ss, 1.71 V, -40 C, resistors low) is 3.43 to 3.48, under the 3.5 of preamp_gain_min, where it was 3.73 before the network. The network takes about 8 % of the gain, and the loads were lengthened by only 3 % because a longer load puts the upper input pairs of a saturated preamp in triode at ss_hot (averaging-load-triode.md). D is outside the four corners of the limits file, which set the resistor corner with the MOS corner, so no row holds it; it is written down here as a measured miss. A gain that holds at D and at ss_hot together needs the load and the preamp swing decoupled, for example a lower tail current with wider input pairs at the same gate area.
 - The hold gain error at A and C stays over 0.3 % (hold_gain_error_cold_high_supply, in signoff/pending), and at B it is -0.293 %, 0.007 % inside its limit.
 - The dummies' input devices reach triode at the far end of the range at B, as at ss_hot.
+
+## Bandwidth over the transitions
+
+The bandwidth figures in the tables above were read at one transition, x = 32, before the
+ladder had its tap capacitors. The bandwidth bench now sweeps the 63 transitions and prints
+the lowest (chain-bandwidth-taps.md). `signoff sim benches/crossed/fold_adc.toml bandwidth
+--corner ss_cold_fast_supply,ff_hot_slow_supply,ff_cold,ss_rc_low,ff_rc_high --samples 0`
+on commit e600e64, schematic, folder bank extracted; the rest of `make crossed` was not run
+again.
+
+| Block | Figure | A | B | C | D | E | Limit |
+|---|---|---|---|---|---|---|---|
+| bandwidth | f3db_mhz / latch_f3db_mhz, lowest of the 63 | 125.7 / 119.0 | 159.5 / 151.3 | 171.4 / 162.6 | 172.3 / 163.5 | 106.3 / 101.4 | at least 100 |
+| bandwidth | transition of the lowest | 14 | 14 | 14 | 14 | 10 | |
+
+E (ff, 1.89 V, 85 C, resistors and capacitors high) is the slowest, as it was at x = 32,
+with 1.4 % of margin at the latch input.
