@@ -26,7 +26,7 @@ res_high_po resistor equal to the load joins each pair of neighbouring preamp ou
 each crossing averages the offsets of its neighbours. The dummies at the ends cross at
 x = -4 and -12 (68 and 76), each with a second pair set between the end tap and a tap
 further in, and two sized resistors and a shunt terminate the network, so that the end
-preamps see it as if it went on. Inside the network the gain at a crossing is 3.63 to 3.95 (schematic, CI run of ee6ec01).
+preamps see it as if it went on. Inside the network the gain at a crossing is 3.63 to 3.95 (schematic, CI run of 03df20b).
 Four cross-coupled folders fold four times each, and a resistive ring interpolates by 4
 between them, wrapping from F3 to the inverted F0, to give 16 fine signals. The back end decodes the cyclic
 thermometer code with bubble correction and aligns it with the coarse comparators.
@@ -56,16 +56,15 @@ the hold gain error at 1.89 V and -40 C, and the largest static transition error
 nominal devices at mid trim (0.118 LSB at ff_hot and 0.108 LSB at ss_hot against 0.1 LSB;
 the chain read 0.109 and 0.095 LSB there before the averaging network, from the trim DAC's
 mid code and the ring's interpolation pattern). Both are rows of the project's own. The
-model's SNDR meets the 36 dB stretch row on its fixed mismatch draw (36.54 to 36.82 dB).
+model's SNDR meets the 36 dB stretch row on its fixed mismatch draw (36.51 to 36.91 dB).
 Of the six planted faults (four in circuits, one in the layout, one in the logic) five
 are caught; the ladder fault is no longer caught by model_sndr, because the averaging
 network spreads the crossings it moves, and is listed in signoff/pending.
 The table is written by `make results` (tools/results_table.py) from the run's
-spec/values.csv, here the CI run of `.ci/run` on a clean clone of commit ee6ec01 with an
-empty HOME, pinned to two cores (`taskset -c 0,1`). It took 119.1 minutes and 234.1
-CPU-minutes (build/ci-time.txt), over the 60 minutes that a two-core machine allows
-(doc/notes/ci-time.md), and the yardstick of that machine, the ramp bench at tt, took
-708.7 s of CPU. The datasheet (doc/datasheet.md)
+spec/values.csv, here the CI run of `.ci/run` on a clean clone of commit 03df20b with an
+empty HOME, pinned to two cores (`taskset -c 0,1`). It took 56.0 minutes and 110.2
+CPU-minutes (build/ci-time.txt; doc/notes/ci-time.md), and the yardstick of that
+machine, the ramp bench at tt, took 236.1 s of CPU. The datasheet (doc/datasheet.md)
 has the plots, the layout, the timing, the scan protocol and the trim procedure,
 doc/model-records.md the model's long records, doc/design_review.rst the reviews, and
 doc/notes/crossed-corners.md the runs at corners beyond the four locked ones.
@@ -81,14 +80,14 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | ramp125_missing_codes (stretch) | at most 0 codes | 0 | tt | schematic | met |
 | sine_code_error | at most 1 LSB | 1 | tt | schematic | met |
 | power | at most 16 mW | 11.73 | tt | schematic | met |
-| bandwidth | at least 100 MHz | 118 | ss_hot | schematic | met |
+| bandwidth | at least 100 MHz | 108.8 | ss_hot | schematic | met |
 | preamp_gain_min | at least 3.5 | 3.634 | ff_hot | schematic | met |
 | preamp_gain_max | at most 6 | 3.948 | ss_hot | schematic | met |
 | preamp_tail_margin | at least 0 mV | 37.11 | ss_hot temp=-40 vdd=1.71 | schematic | met |
-| offset_sigma | at most 0.3 LSB | 0.1167 | tt, mean of 20 samples | schematic | met |
-| trimmed_full_scale | -0.5 to 0.5 LSB | -0.414 | ff_hot temp=-40 vdd=1.89 | schematic | met |
-| model_sndr | at least 34 dB | 36.54 | ss_hot | schematic | met |
-| model_sndr_stretch (stretch) | at least 36 dB | 36.54 | ss_hot | schematic | met |
+| offset_sigma | at most 0.3 LSB | 0.1133 | tt, mean of 20 samples | schematic | met |
+| trimmed_full_scale | -0.5 to 0.5 LSB | -0.398 | ff_hot temp=-40 vdd=1.89 | schematic | met |
+| model_sndr | at least 34 dB | 36.51 | ss_hot | schematic | met |
+| model_sndr_stretch (stretch) | at least 36 dB | 36.51 | ss_hot | schematic | met |
 | model_agreement | at most 1 LSB | 0 | tt | schematic | met |
 | scan_readout | at most 0 bits | 0 | tt | schematic | met |
 | backend_bench | at most 0 tests | 0 | tt | configured | met |
@@ -102,16 +101,16 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | wake_up_cycles | at most 20 cycles | 15 | tt | schematic | met |
 | power_down_current | at most 1 uA | 0.05704 | tt | schematic | met |
 | power_down_current_hot (stretch) | at most 1 uA | 10.53 | ff_hot | schematic | missed |
-| transition_offset | at most 0.3 LSB | 0.1304 | tt, mean of 20 samples | schematic | met |
-| comparator_input_offset | at most 0.1 LSB | 0.06355 | tt, mean of 20 samples | schematic | met |
+| transition_offset | at most 0.3 LSB | 0.1322 | tt, mean of 20 samples | schematic | met |
+| comparator_input_offset | at most 0.1 LSB | 0.06793 | tt, mean of 20 samples | schematic | met |
 | nominal_transition_error | at most 0.1 LSB | 0.1177 | ff_hot | schematic | missed |
 | end_crossing_error | at most 0.25 LSB | 0.1283 | ss_hot | schematic | met |
-| latch_bandwidth | at least 100 MHz | 112.1 | ss_hot | schematic | met |
+| latch_bandwidth | at least 100 MHz | 103.8 | ss_hot | schematic | met |
 | trimmed_full_scale_offset | -0.5 to 0.5 LSB | 0.016 | tt | schematic | met |
-| hold_gain_error | -0.3 to 0.3 % | 0.2252 | tt | schematic | met |
-| hold_gain_error_cold_high_supply | -0.3 to 0.3 % | 0.9389 | ff_hot temp=-40 vdd=1.89 | schematic | missed |
-| hold_settling | at most 0.25 LSB | 0.03258 | tt | schematic | met |
-| hold_time_constant | at most 900 ps | 247.7 | ss_cold | schematic | met |
+| hold_gain_error | -0.3 to 0.3 % | -0.2226 | ss_hot | schematic | met |
+| hold_gain_error_cold_high_supply | -0.3 to 0.3 % | 0.9286 | ff_hot temp=-40 vdd=1.89 | schematic | missed |
+| hold_settling | at most 0.25 LSB | 0.02223 | tt | schematic | met |
+| hold_time_constant | at most 900 ps | 248.3 | ss_cold | schematic | met |
 | comparator_metastable_fine | at least 1 | 1 | tt | schematic | met |
 | comparator_metastable_coarse | at least 1 | 1 | tt | schematic | met |
 | switch_close_margin | at least 500 ps | 605.2 | ff_hot | schematic | met |
@@ -122,8 +121,8 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It took 12.3 minutes in a fresh clone of commit ee6ec01 with an empty HOME, on six cores beside a two-core CI run (the two simulations run side by side). |
-| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It took 119.1 minutes pinned to two cores (234.1 CPU-minutes) in the CI run of commit ee6ec01, against a bound of 60 minutes (doc/notes/ci-time.md); .ci/run prints both figures last and keeps them in build/ci-time.txt. |
+| `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It took 5.5 minutes in a fresh clone of commit 03df20b with an empty HOME, on six cores beside a two-core CI run (the two simulations run side by side). |
+| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It took 56.0 minutes pinned to two cores (110.2 CPU-minutes) in the CI run of commit 03df20b, against a bound of 60 minutes (doc/notes/ci-time.md); .ci/run prints both figures last and keeps them in build/ci-time.txt. |
 | `make results` | Rewrites the table above from the last `signoff run`. |
 | `make layout` | Draws the folder bank into build/layout/folder_bank.gds. |
 | `make merged` | Writes Magic's extraction of the folder bank with its fingers merged (build/extracted/folder_bank_merged.spice), which CI does not use yet (doc/notes/folder-bank-merged-fingers.md). |

@@ -7,7 +7,7 @@ is drawn, and a synthesised back end. It
 draws 11.7 mW from VDD in its analog part at tt, and the back end about 0.6 mW more.
 
 Every figure below comes from `signoff run signoff/fold_adc.toml` (or
-`signoff/folder_bank.toml` where named) in the CI run of commit ee6ec01 (`.ci/run` on a
+`signoff/folder_bank.toml` where named) in the CI run of commit 03df20b (`.ci/run` on a
 clean clone, pinned to two cores), unless another run is named. The folder bank is drawn by layout/folder_bank.py and
 extracted by Magic with capacitance only, and that netlist replaces its schematic in every
 bench. All other blocks are simulated from their schematics with estimated wire loads, so
@@ -107,17 +107,17 @@ the steepest point of the 4.81 MHz sine at tt.
 | full-scale steps, code centres 0.5 and 63.5 in turn | 0 LSB | tt, ss_hot, ss_cold, ff_hot | step_code_error |
 | 4.81 MHz sine, code against the ideal code of its sampling edge | at most 1 LSB over 32 samples | tt | sine_code_error |
 | power from VDD, ladder excluded | 11.73 mW | tt | power |
-| bandwidth, preamp input to comparator input | 118.0 MHz (ss_hot), 136.2 MHz (ss_cold) | slow corners | bandwidth |
-| bandwidth, preamp input to the fine comparator's latch input | 112.1 MHz (ss_hot), 128.2 MHz (ss_cold) | slow corners | latch_bandwidth |
+| bandwidth, preamp input to comparator input, lowest of the 63 transitions | 108.8 MHz at x = 10 (ss_hot), 125.9 MHz at x = 14 (ss_cold) | slow corners | bandwidth |
+| bandwidth, preamp input to the fine comparator's latch input, lowest of the 63 transitions | 103.8 MHz at x = 10 (ss_hot), 119.0 MHz at x = 14 (ss_cold) | slow corners | latch_bandwidth |
 | folder bank alone, preamp output to fine output | 245 MHz (ss_hot) to 376 MHz (ff_hot) | every corner | folder_bandwidth (`signoff/folder_bank.toml`) |
 | preamp gain at a crossing inside the averaging network | 3.63 to 3.95 | every corner | preamp_gain_min, preamp_gain_max |
 | preamp tail margin at 1.71 V, -40 C | 37.1 mV at ss | every process | preamp_tail_margin |
-| trimmed full-scale error | -0.41 to +0.34 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
+| trimmed full-scale error | -0.40 to +0.35 LSB | tt, ss_hot, ff_hot at 1.71/1.89 V and -40/85 C | trimmed_full_scale |
 | trimmed full-scale error, 0.3 LSB offset at both ends | 0.016 LSB | tt | trimmed_full_scale_offset |
-| hold gain error, read at the comparator edge with the converter's comparators on the clock | -0.22 to +0.23 % | every corner | hold_gain_error |
-| hold gain error at 1.89 V, -40 C | +0.68 % (ss), +0.94 % (ff), over the 0.3 % limit | ss_cold, ff_hot | hold_gain_error_cold_high_supply, in signoff/pending |
-| full-scale step, held error at the comparator edge after one track phase | 0.03 LSB at tt, 0.01 to 0.02 LSB elsewhere | every corner | hold_settling |
-| track time constant | 186 to 248 ps | every corner | hold_time_constant |
+| hold gain error, read at the comparator edge with the converter's comparators on the clock | -0.22 to +0.22 % | every corner | hold_gain_error |
+| hold gain error at 1.89 V, -40 C | +0.67 % (ss), +0.93 % (ff), over the 0.3 % limit | ss_cold, ff_hot | hold_gain_error_cold_high_supply, in signoff/pending |
+| full-scale step, held error at the comparator edge after one track phase | 0.022 LSB at tt, at most 0.015 LSB elsewhere | every corner | hold_settling |
+| track time constant | 187 to 248 ps | every corner | hold_time_constant |
 | static transitions with nominal devices, mid trim | 0.048 LSB (tt) to 0.118 LSB (ff_hot), over the 0.1 LSB limit at ss_hot and ff_hot | every corner | nominal_transition_error, in signoff/pending |
 | crossings of P0 and P16, the coarse thresholds at 0 and 64 | within 0.13 LSB | every corner | end_crossing_error |
 
@@ -128,24 +128,25 @@ mismatch samples at tt, before trim:
 
 | Figure | What it holds | Value | Row |
 |---|---|---|---|
-| crossing_rms_lsb | zero crossings of the 16 fine signals, without comparators, rms over the 63 crossings | 0.117 LSB | offset_sigma (at most 0.3) |
-| transition_rms_lsb | the converter's transitions: each crossing moved by the offset of the fine comparator on its signal, referred to the input through the signal's slope at the crossing, in the same sample | 0.130 LSB | transition_offset (at most 0.3) |
-| comparator_worst_rms_lsb | the 16 fine comparators' offsets referred to the input through the shallowest slope of any crossing | 0.064 LSB | comparator_input_offset (at most 0.1) |
+| crossing_rms_lsb | zero crossings of the 16 fine signals, without comparators, rms over the 63 crossings | 0.113 LSB | offset_sigma (at most 0.3) |
+| transition_rms_lsb | the converter's transitions: each crossing moved by the offset of the fine comparator on its signal, referred to the input through the signal's slope at the crossing, in the same sample | 0.132 LSB | transition_offset (at most 0.3) |
+| comparator_worst_rms_lsb | the 16 fine comparators' offsets referred to the input through the shallowest slope of any crossing | 0.068 LSB | comparator_input_offset (at most 0.1) |
 
 Before the averaging network the same figures were 0.146, 0.157 and 0.067 LSB (CI run of
-commit 0f803d8), and 0.110, 0.126 and 0.063 LSB with the network before the power-down
-switches (CI run of commit 6532bff). The netlist changed each time, so the fixed seeds draw
+commit 0f803d8), 0.110, 0.126 and 0.063 LSB with the network before the power-down
+switches (CI run of commit 6532bff), and 0.117, 0.130 and 0.064 LSB before the ladder's tap
+capacitors (CI run of commit ee6ec01). The netlist changed each time, so the fixed seeds draw
 every sample afresh, and the sets compare as means of 20 samples, not sample by sample.
 
 The transition offset splits into these shares (tt, rms, LSB referred to the input):
 
 | Share | Before averaging | With averaging | How it was found |
 |---|---|---|---|
-| fine comparators, through the fine-signal slope | 0.058 | 0.059 | measured, comparator_rms_lsb of the offset bench |
+| fine comparators, through the fine-signal slope | 0.058 | 0.064 | measured, comparator_rms_lsb of the offset bench |
 | folder pairs, tails and loads, and the ring | 0.085 | 0.085 | estimated from the kit's matching coefficients (the offset budget scaled to the measured crossings); the network does not reach them |
-| preamp pairs and loads | 0.11 | 0.08 | before: estimated as the folders' share; with averaging: the measured crossings less the folders' estimated share |
-| all crossings | 0.146 | 0.117 | measured, crossing_rms_lsb |
-| transitions | 0.157 | 0.130 | measured, transition_rms_lsb |
+| preamp pairs and loads | 0.11 | 0.07 | before: estimated as the folders' share; with averaging: the measured crossings less the folders' estimated share |
+| all crossings | 0.146 | 0.113 | measured, crossing_rms_lsb |
+| transitions | 0.157 | 0.132 | measured, transition_rms_lsb |
 
 The network takes the preamp share to about 0.7 of its value, near the 0.55 to 0.60
 that a resistive model of the 21 outputs gives for R_A = R_L with the neighbours' slopes. The folder bank's
@@ -174,9 +175,14 @@ of 5 sigma of each cell (plus or minus 17 mV for the fine cell, 66 mV for the co
 
 ![Fine signals at tt](plots/fine_signals_tt.png)
 
-The plots are written by `make plots` (tools/plots.py) from the waveform tables of the
-CI run of commit ee6ec01: the ramp and sine at tt, and sample 1 of the offset bench's
-mismatch run (schematic, folder bank extracted).
+![Chain bandwidth at each transition](plots/bandwidth.png)
+
+The plots are written by `make plots` (tools/plots.py) from the tables of the CI run of
+commit 03df20b: the ramp and sine at tt, sample 1 of the offset bench's mismatch run, and
+the bandwidth bench at both slow corners (schematic, folder bank extracted). At ss_hot the
+bandwidth to the latch input stays within 4 % of its lowest over x = 1 to 20 and 44 to 63,
+and peaks at x = 32 (112.1 MHz), where preamp 8 has both reference gates on TAP8 and their
+couplings into it cancel (doc/notes/chain-bandwidth-taps.md).
 
 ## Model
 
@@ -198,24 +204,25 @@ sweep over transitions 1 to 32, whose lowest bandwidth to the latch input is the
 a .noise run of the preamps and folder bank at x = 32 in the same session, and the offset
 bench's static chain ramp with mismatch on and the fixed seed 11 in a header of its own.
 The gated SNDR therefore carries one mismatch draw of the transitions (crossings and fine
-comparator offsets, 0.128 LSB rms at tt). No file passes between benches. The model's sine
+comparator offsets, 0.146 LSB rms at tt). No file passes between benches. The model's sine
 runs with a 1 ns step, and the long records below with 0.5 ns (0.01 dB apart on the same
 parameters).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | Row |
 |---|---|---|---|---|---|
-| SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 36.73 dB | 36.54 dB | 36.58 dB | 36.82 dB | model_sndr (at least 34 dB at the slow corners), model_sndr_stretch (at least 36 dB) |
-| ENOB, the same | 5.81 | 5.78 | 5.78 | 5.82 | |
-| transitions of the draw, rms | 0.128 LSB | 0.136 LSB | 0.141 LSB | 0.128 LSB | |
+| SNDR, 4.81 MHz, -0.5 dBFS, mismatch draw | 36.90 dB | 36.51 dB | 36.78 dB | 36.91 dB | model_sndr (at least 34 dB at the slow corners), model_sndr_stretch (at least 36 dB) |
+| ENOB, the same | 5.84 | 5.77 | 5.82 | 5.84 | |
+| transitions of the draw, rms | 0.146 LSB | 0.120 LSB | 0.125 LSB | 0.180 LSB | |
 | chain noise, input referred, an estimate from .noise | 0.014 LSB | 0.013 LSB | 0.012 LSB | 0.018 LSB | |
-| chain bandwidth to the latch input, the model's lag | 142 MHz | 112 MHz | 128 MHz | 162 MHz | |
+| chain bandwidth to the latch input, lowest of transitions 1 to 32, the model's lag | 131.9 MHz | 103.8 MHz | 119.0 MHz | 151.1 MHz | |
 
 kT/C of the two 0.75 pF hold capacitors adds 0.007 LSB rms at 27 C. An ideal 6-bit
 quantiser gives 37.3 dB at -0.5 dBFS. Every change of the netlist redraws the fixed-seed
-samples, because the draw follows the order of the netlist. With the power-down switches
-the draw of seed 11 has transitions of 0.128 LSB rms at tt, near the 20-sample mean of
-0.130 LSB. Before them it had 0.084 LSB and gave 36.69 to 37.05 dB (CI run of commit
-6532bff), and before the averaging network 0.19 LSB against a mean of 0.157 LSB, which gave
+samples, because the draw follows the order of the netlist. With the ladder's tap
+capacitors the draw of seed 11 has transitions of 0.146 LSB rms at tt, above the 20-sample
+mean of 0.132 LSB. Before them it had 0.128 LSB and gave 36.54 to 36.82 dB with the model's
+lag read at x = 32 alone (CI run of commit ee6ec01), before the power-down switches 0.084
+LSB and 36.69 to 37.05 dB (CI run of commit 6532bff), and before the averaging network 0.19 LSB against a mean of 0.157 LSB, which gave
 35.2 to 35.4 dB.
 
 The ramp bench runs the model on its own 64-step ramp at tt, with parameters from its

@@ -12,6 +12,8 @@ CI runs `make test`: the back end's unit bench, the measurement scripts' tests a
 | .ci/run on a clean clone of 0f803d8, empty HOME, pinned to two cores | this machine | 179.8 | 91.7 |
 | .ci/run on a clean clone of 6532bff (averaging network), empty HOME, pinned to two cores | a machine of the same speed (ramp at tt 466.5 s) | 166.8 | 85.4 |
 | .ci/run on a clean clone of ee6ec01 (power-down), empty HOME, pinned to two cores | the same machine as 6532bff (ramp at tt 708.7 s) | 234.1 | 119.1 |
+| .ci/run on a clean clone of e600e64 (swept bandwidth bench, tap capacitors), empty HOME, pinned to two cores | another machine (ramp at tt 244.0 s) | 120.9 | 61.4 |
+| .ci/run on a clean clone of 03df20b (the model's sweep halved), empty HOME, pinned to two cores | the same machine as e600e64 (ramp at tt 236.1 s) | 110.2 | 56.0 |
 
 Machines differ by about two in speed, and a loaded machine spends more CPU seconds on the same run than a quiet one. The yardstick is the CPU seconds of the ramp bench at tt (the ramp with the model on the same ramp): 412.9 s pinned to one core of this machine while it was otherwise quiet (`signoff sim signoff/fold_adc.toml ramp --corner tt --samples 0 -j 1`, commit c6a7ae5), and 490.3 s in the two-core run above. The same bench took 739 s before the changes below and 569 s after them with six other simulations running beside it.
 
@@ -97,3 +99,30 @@ The clean-clone run of commit ee6ec01 took 119.1 minutes and 234.1 CPU-minutes p
 | fault comparator_switch_polarity (power_down at tt) | 1 | 0.3 |
 
 The larger part is the netlist. The bias's switches, boost copies, their gate drive and charge-injection dummies, the comparators' reference switches and the clock gate add about 180 MOSFET instances to the converter, about 16 %, and every whole-converter and static-chain run grew with them: the step bench at tt took 161.9 CPU-seconds on commit ee6ec01 against 132.3 s on commit ef40166, with 11,426 against 11,365 Newton iterations, both pinned to one core of this machine at the same time beside other runs. The ramp's 708.7 s also carries the model's block runs. The levers under "Not taken" stand, and the boost's copies could be folded into fewer instances (most are already single instances with m), which was not tried.
+
+## With the swept bandwidth bench
+
+The bandwidth bench now runs .ac at each of the 63 transitions, each with its own operating
+point (about 2 s a transition on one quiet core: 1.5 s of operating point with dynamic gmin
+stepping, the rest the .ac), and the model bench takes its lag from the same sweep. On the
+machine of the last two rows, about 2.9 times as fast as that of ee6ec01 by the yardstick,
+the clean-clone run of e600e64 took 61.4 minutes and 120.9 CPU-minutes pinned to two cores,
+over the bound. What the sweep added in that run:
+
+| Added | Runs | CPU-seconds in that run |
+|---|---|---|
+| bandwidth bench, 63 transitions | 2 | 131.6 and 164.8 (the one-transition deck took a few seconds) |
+| the model's chain run, 63 transitions and the .noise run | 4, and 4 more in the faults comparator_input_narrow and ladder_segment_long | 129 to 193 each (7 s for the one-transition deck before) |
+
+The model needs only the lowest figure, and the chain is mirror-symmetric about x = 32
+(the bandwidth bench prints a transition against its mirror: 0.42 % apart at most at
+ss_hot, 0.68 % at ss_cold), so the model sweeps transitions 1 to 32: its chain run at
+ss_hot on one quiet core took 75.9 s against 147.4 s, with the same lag. The .ac grid also
+stops at 1 GHz, with the same points below it, which leaves every figure unchanged. The
+clean-clone run of 03df20b then took 56.0 minutes and 110.2 CPU-minutes: the spec group
+2,922 s against 3,124 s and the faults 408 s against 529 s. Every figure of the two runs is
+the same; the model's lag is lowest in the lower half at all four corners.
+
+Three runs of the ramp at tt on different machines (708.7, 466.5 and 236.1 CPU-seconds)
+show how far machines differ, so 56.0 minutes here does not say that a two-core machine of
+the speed of ee6ec01's would finish within 60. The levers under "Not taken" stand.
