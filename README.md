@@ -63,8 +63,9 @@ network spreads the crossings it moves, and is listed in signoff/pending.
 The table is written by `make results` (tools/results_table.py) from the run's
 spec/values.csv, here the CI run of `.ci/run` on a clean clone of commit 03df20b with an
 empty HOME, pinned to two cores (`taskset -c 0,1`). It took 56.0 minutes and 110.2
-CPU-minutes (build/ci-time.txt; doc/notes/ci-time.md), and the yardstick of that
-machine, the ramp bench at tt, took 236.1 s of CPU. The datasheet (doc/datasheet.md)
+CPU-minutes (build/ci-time.txt), and the yardstick of that machine, the ramp bench at
+tt, took 236.1 s of CPU. A run of the same code an hour later on the same machine took
+65.4 minutes, over the 60 minutes that a two-core machine allows (doc/notes/ci-time.md). The datasheet (doc/datasheet.md)
 has the plots, the layout, the timing, the scan protocol and the trim procedure,
 doc/model-records.md the model's long records, doc/design_review.rst the reviews, and
 doc/notes/crossed-corners.md the runs at corners beyond the four locked ones.

@@ -14,6 +14,7 @@ CI runs `make test`: the back end's unit bench, the measurement scripts' tests a
 | .ci/run on a clean clone of ee6ec01 (power-down), empty HOME, pinned to two cores | the same machine as 6532bff (ramp at tt 708.7 s) | 234.1 | 119.1 |
 | .ci/run on a clean clone of e600e64 (swept bandwidth bench, tap capacitors), empty HOME, pinned to two cores | another machine (ramp at tt 244.0 s) | 120.9 | 61.4 |
 | .ci/run on a clean clone of 03df20b (the model's sweep halved), empty HOME, pinned to two cores | the same machine as e600e64 (ramp at tt 236.1 s) | 110.2 | 56.0 |
+| .ci/run on a clean clone of 7e41a3c (documents only after 03df20b), empty HOME, pinned to two cores | the same machine, an hour later (ramp at tt 223.9 s) | 129.8 | 65.4 |
 
 Machines differ by about two in speed, and a loaded machine spends more CPU seconds on the same run than a quiet one. The yardstick is the CPU seconds of the ramp bench at tt (the ramp with the model on the same ramp): 412.9 s pinned to one core of this machine while it was otherwise quiet (`signoff sim signoff/fold_adc.toml ramp --corner tt --samples 0 -j 1`, commit c6a7ae5), and 490.3 s in the two-core run above. The same bench took 739 s before the changes below and 569 s after them with six other simulations running beside it.
 
@@ -122,6 +123,13 @@ stops at 1 GHz, with the same points below it, which leaves every figure unchang
 clean-clone run of 03df20b then took 56.0 minutes and 110.2 CPU-minutes: the spec group
 2,922 s against 3,124 s and the faults 408 s against 529 s. Every figure of the two runs is
 the same; the model's lag is lowest in the lower half at all four corners.
+
+The run of 7e41a3c, with the same circuits and benches, took 65.4 minutes and 129.8
+CPU-minutes on the same machine an hour later. Its command benches took 106.2 CPU-minutes
+against 89.3 (ramp125 871 against 670 s, offset 1,091 against 765 s, bandwidth 345 against
+252 s), while the ramp at tt took 223.9 against 236.1 s, so the yardstick did not show the
+slowdown. The 60-minute bound is therefore met in one of the two runs of the same code on
+this machine, with under 7 % of margin in that one.
 
 Three runs of the ramp at tt on different machines (708.7, 466.5 and 236.1 CPU-seconds)
 show how far machines differ, so 56.0 minutes here does not say that a two-core machine of
