@@ -10,7 +10,7 @@ GDS     := build/layout/folder_bank.gds
 MAGIC   := build/extracted/folder_bank.spice
 MERGED  := build/extracted/folder_bank_merged.spice
 
-.PHONY: all typical layout merged test unit rtl-test py-test signoff-run results plots crossed records power-down-blocks clean
+.PHONY: all typical layout layout-rules merged test unit rtl-test py-test signoff-run results plots crossed records power-down-blocks clean
 
 # TYPICAL CONVERSION
 all: typical
@@ -47,6 +47,10 @@ $(GDS): layout/folder_bank.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/folder_bank.py $@
 
+# nsd.5a and psd.5a, which the kit's DRC decks do not check (tools/implant_check.py).
+layout-rules: $(GDS)
+	$(PYTHON_EXE) tools/implant_check.py $(GDS)
+
 # Magic's extraction with the fingers merged back into multi-finger instances, 280
 # transistors to 60. The converter's benches still take Magic's own, because fixed-seed
 # mismatch samples are drawn again and hold_gain_error moves with the time steps.
@@ -62,7 +66,7 @@ $(MERGED): $(MAGIC) tools/merge_fingers.py
 py-test:
 	$(PYTHON) -m pytest -q tests
 
-unit: rtl-test py-test
+unit: rtl-test py-test layout-rules
 
 # SIGN-OFF
 # Every configuration is run whole, and the first failure is kept for the exit code.

@@ -385,8 +385,9 @@ def main(path):
     for y in (guard_low, guard_high):
         tap_strip(drawing, guard_left, guard_right, y)
     for x in (guard_left, guard_right):
-        drawing.box("tap", x - 0.145, guard_low, x + 0.145, guard_high)
-        drawing.box("psdm", x - 0.27, guard_low, x + 0.27, guard_high)
+        # The side walls run through the corners, so the implant keeps 0.125 um round the tap's outer corner.
+        drawing.box("tap", x - 0.145, guard_low - 0.145, x + 0.145, guard_high + 0.145)
+        drawing.box("psdm", x - 0.27, guard_low - 0.27, x + 0.27, guard_high + 0.27)
         drawing.cuts("licon", x - 0.085, guard_low + 0.3, x + 0.085, guard_high - 0.3, 0.17, 0.17)
         drawing.box("li", x - 0.145, guard_low, x + 0.145, guard_high)
         drawing.cuts("mcon", x - 0.085, guard_low + 0.3, x + 0.085, guard_high - 0.3, 0.17, 0.19)

@@ -50,6 +50,9 @@ parameters come from block simulations of the same netlists; "configured" for th
 end's rows, which run its RTL in Icarus and its routed layout from the OpenROAD flow. The
 drawn folder bank has a configuration of its own, signoff/folder_bank.toml, which passes
 DRC, LVS and its row folder_bandwidth at every corner (245 MHz at ss_hot, 14,003 um2).
+The kit's DRC decks that the sign-off runs do not check the implant's enclosure of
+diffusion and tap (nsd.5a, psd.5a, 0.125 um), so `make layout-rules`
+(tools/implant_check.py) checks the drawn folder bank for it in `make test`: no marker.
 
 Two figures are missed and stand in signoff/pending, each after three recorded attempts:
 the hold gain error at 1.89 V and -40 C, and the largest static transition error with
@@ -123,9 +126,10 @@ Figures of `signoff run signoff/fold_adc.toml`, worst over the corners run.
 | Command | What it does |
 |---|---|
 | `make` | Builds the back end for the simulator and runs the typical conversion at tt (the ramp, with the model on the same ramp, and the sine), then prints its table. It took 5.5 minutes in a fresh clone of commit 03df20b with an empty HOME, on six cores beside a two-core CI run (the two simulations run side by side). |
-| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), then `signoff run` on every configuration in signoff/, and the pending list. It took 56.0 minutes pinned to two cores (110.2 CPU-minutes) in the CI run of commit 03df20b, against a bound of 60 minutes (doc/notes/ci-time.md); .ci/run prints both figures last and keeps them in build/ci-time.txt. |
+| `make test` | Everything CI runs: the back end's unit bench in Icarus, the measurement scripts' tests (pytest), the implant rules on the folder bank's layout, then `signoff run` on every configuration in signoff/, and the pending list. It took 56.0 minutes pinned to two cores (110.2 CPU-minutes) in the CI run of commit 03df20b, against a bound of 60 minutes (doc/notes/ci-time.md); .ci/run prints both figures last and keeps them in build/ci-time.txt. |
 | `make results` | Rewrites the table above from the last `signoff run`. |
 | `make layout` | Draws the folder bank into build/layout/folder_bank.gds. |
+| `make layout-rules` | Checks the folder bank's GDS for the implant enclosure of diffusion and tap, nsd.5a and psd.5a (tools/implant_check.py), which the kit's DRC decks leave out; part of `make test`. |
 | `make merged` | Writes Magic's extraction of the folder bank with its fingers merged (build/extracted/folder_bank_merged.spice), which CI does not use yet (doc/notes/folder-bank-merged-fingers.md). |
 | `make crossed` | Runs each block's shortest bench at the crossed corners of benches/crossed/corners.toml, outside CI. |
 | `make power-down-blocks` | Runs the bias wake-up bench on the static chain and the off currents of one comparator and the clock generator at the four corners, outside CI. |

@@ -364,7 +364,8 @@ and the fine outputs leave on metal 4 along the top edge in comparator order.
 |---|---|---|
 | area | 14,003 um2 | `signoff run signoff/folder_bank.toml` (lvs) |
 | wiring capacitance, all nets | 896 fF | the same run (pex) |
-| DRC (KLayout and Magic), LVS | clean, match | the same run |
+| DRC (the kit's KLayout and Magic decks), LVS | clean, match | the same run |
+| implant enclosure of diffusion and tap, nsd.5a and psd.5a (0.125 um), which those decks do not check | no marker | `make layout-rules` (tools/implant_check.py) |
 
 ![Folder bank layout](plots/folder_bank_layout.png)
 
