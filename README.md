@@ -68,7 +68,9 @@ spec/values.csv, here the CI run of `.ci/run` on a clean clone of commit 03df20b
 empty HOME, pinned to two cores (`taskset -c 0,1`). It took 56.0 minutes and 110.2
 CPU-minutes (build/ci-time.txt), and the yardstick of that machine, the ramp bench at
 tt, took 236.1 s of CPU. A run of the same code an hour later on the same machine took
-65.4 minutes, over the 60 minutes that a two-core machine allows (doc/notes/ci-time.md). The datasheet (doc/datasheet.md)
+65.4 minutes, over the 60 minutes that a two-core machine allows, and the run of b850388,
+with the same figures, took 129.2 minutes on a machine 2.24 times as slow by the
+yardstick, past the 120 minutes after which a CI run is void (doc/notes/ci-time.md). The datasheet (doc/datasheet.md)
 has the plots, the layout, the timing, the scan protocol and the trim procedure,
 doc/model-records.md the model's long records, doc/design_review.rst the reviews, and
 doc/notes/crossed-corners.md the runs at corners beyond the four locked ones.

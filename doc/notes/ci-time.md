@@ -15,6 +15,7 @@ CI runs `make test`: the back end's unit bench, the measurement scripts' tests a
 | .ci/run on a clean clone of e600e64 (swept bandwidth bench, tap capacitors), empty HOME, pinned to two cores | another machine (ramp at tt 244.0 s) | 120.9 | 61.4 |
 | .ci/run on a clean clone of 03df20b (the model's sweep halved), empty HOME, pinned to two cores | the same machine as e600e64 (ramp at tt 236.1 s) | 110.2 | 56.0 |
 | .ci/run on a clean clone of 7e41a3c (documents only after 03df20b), empty HOME, pinned to two cores | the same machine, an hour later (ramp at tt 223.9 s) | 129.8 | 65.4 |
+| .ci/run on a clean clone of b850388 (guard ring corners, implant check), empty HOME, pinned to two cores | another machine (ramp at tt 528.9 s) | 254.8 | 129.2 |
 
 Machines differ by about two in speed, and a loaded machine spends more CPU seconds on the same run than a quiet one. The yardstick is the CPU seconds of the ramp bench at tt (the ramp with the model on the same ramp): 412.9 s pinned to one core of this machine while it was otherwise quiet (`signoff sim signoff/fold_adc.toml ramp --corner tt --samples 0 -j 1`, commit c6a7ae5), and 490.3 s in the two-core run above. The same bench took 739 s before the changes below and 569 s after them with six other simulations running beside it.
 
@@ -134,3 +135,9 @@ this machine, with under 7 % of margin in that one.
 Three runs of the ramp at tt on different machines (708.7, 466.5 and 236.1 CPU-seconds)
 show how far machines differ, so 56.0 minutes here does not say that a two-core machine of
 the speed of ee6ec01's would finish within 60. The levers under "Not taken" stand.
+
+The run of b850388 changed no circuit or bench, and its values.csv gives the same README
+table as that of 03df20b. It took 129.2 minutes and 254.8 CPU-minutes on a machine where
+the ramp at tt took 528.9 s of CPU, 2.24 times the 236.1 s of 03df20b's: the spec group
+took 6,783 s and the faults 910 s. On such a machine the run is past the 60-minute bound
+and past the 120 minutes after which a CI run is void.
